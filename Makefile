@@ -1,0 +1,43 @@
+# StackSRAM build and checks
+
+PYTHON ?= python3
+CONFIG := signoff/stacksram.toml
+PATTERNS := $(wildcard tests/cases/*.ops)
+VECTORS := $(patsubst tests/cases/%.ops,build/vectors/%.vec,$(PATTERNS))
+RTL := rtl/ctrl_cosim.sv rtl/ctrl.sv
+
+.PHONY: all build test signoff check demo crossing clean
+
+all: build
+
+# Controller image for d_cosim
+build/ctrl.vvp: $(RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ $(RTL)
+
+# Pin patterns for d_source
+build/vectors/%.vec: tests/cases/%.ops stacksram/patterns.py
+	$(PYTHON) -m stacksram.patterns $< $@
+
+build: build/ctrl.vvp $(VECTORS)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+check: build test signoff
+
+# One write and read pass of the macro at the typical corner
+demo: build
+	signoff sim $(CONFIG) function --corner tt
+
+# Crossing cell alone at the three corners of its first attempt
+crossing: build
+	signoff sim $(CONFIG) crossing --corner tt
+	signoff sim $(CONFIG) crossing --corner ss
+	signoff sim $(CONFIG) crossing --corner ff
+
+clean:
+	rm -rf build

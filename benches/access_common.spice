@@ -1,0 +1,83 @@
+* Read access measurement
+
+.include $ROOT/benches/fixture.spice
+
+* Pattern
+apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_d din1_d din0_d] pattern
+.model pattern d_source(input_file="$ROOT/build/vectors/access.vec")
+
+.control
+tran 10p 122n
+let bottom = v(vdd)[0] / 2
+let top = v(vmid)[0] + (v(vtop)[0] - v(vmid)[0]) / 2
+
+* Clock to act, at the read edge of 80 ns
+meas tran clk_80 when v(clk)=$&bottom rise=1 td=79n
+meas tran act_80 when v(xmacro.act)=$&bottom rise=1 td=79n
+let clock_to_act_ns = (act_80 - clk_80) * 1e9
+echo "clock_to_act_ns = $&clock_to_act_ns"
+
+* Access of each bit on the reads at 80 ns and 100 ns, both edges
+meas tran clk_100 when v(clk)=$&bottom rise=1 td=99n
+meas tran d0_80 when v(dout0)=$&bottom cross=1 td=80n
+meas tran d1_80 when v(dout1)=$&bottom cross=1 td=80n
+meas tran d2_80 when v(dout2)=$&bottom cross=1 td=80n
+meas tran d3_80 when v(dout3)=$&bottom cross=1 td=80n
+meas tran d0_100 when v(dout0)=$&bottom cross=1 td=100n
+meas tran d1_100 when v(dout1)=$&bottom cross=1 td=100n
+meas tran d2_100 when v(dout2)=$&bottom cross=1 td=100n
+meas tran d3_100 when v(dout3)=$&bottom cross=1 td=100n
+compose data_80 values $&d0_80 $&d1_80 $&d2_80 $&d3_80
+compose data_100 values $&d0_100 $&d1_100 $&d2_100 $&d3_100
+let access_80 = vecmax(data_80) - clk_80
+let access_100 = vecmax(data_100) - clk_100
+compose access_each values $&access_80 $&access_100
+let access_ns = vecmax(access_each) * 1e9
+echo "access_ns = $&access_ns"
+
+* Bitline differential at sense enable, selected columns 2 and 1
+meas tran sae_80 when v(xmacro.xarray.sae)=$&top rise=1 td=80n
+meas tran sae_100 when v(xmacro.xarray.sae)=$&top rise=1 td=100n
+meas tran b0_80 find v(xmacro.xarray.xbit0.bl2,xmacro.xarray.xbit0.blb2) at=sae_80
+meas tran b1_80 find v(xmacro.xarray.xbit1.bl2,xmacro.xarray.xbit1.blb2) at=sae_80
+meas tran b2_80 find v(xmacro.xarray.xbit2.bl2,xmacro.xarray.xbit2.blb2) at=sae_80
+meas tran b3_80 find v(xmacro.xarray.xbit3.bl2,xmacro.xarray.xbit3.blb2) at=sae_80
+meas tran b0_100 find v(xmacro.xarray.xbit0.bl1,xmacro.xarray.xbit0.blb1) at=sae_100
+meas tran b1_100 find v(xmacro.xarray.xbit1.bl1,xmacro.xarray.xbit1.blb1) at=sae_100
+meas tran b2_100 find v(xmacro.xarray.xbit2.bl1,xmacro.xarray.xbit2.blb1) at=sae_100
+meas tran b3_100 find v(xmacro.xarray.xbit3.bl1,xmacro.xarray.xbit3.blb1) at=sae_100
+compose split values $&b0_80 $&b1_80 $&b2_80 $&b3_80 $&b0_100 $&b1_100 $&b2_100 $&b3_100
+let bitline_mv = vecmin(abs(split)) * 1e3
+echo "bitline_mv = $&bitline_mv"
+
+* Enable margin: wordline enable against the last static crossing, write at 40 ns and read at 80 ns
+meas tran en_40 when v(xmacro.xarray.en_d)=$&top rise=1 td=40n
+meas tran en_80 when v(xmacro.xarray.en_d)=$&top rise=1 td=80n
+meas tran r0_40 when v(xmacro.row_t0)=$&top cross=1 td=40n
+meas tran r1_40 when v(xmacro.row_t1)=$&top cross=1 td=40n
+meas tran r2_40 when v(xmacro.row_t2)=$&top cross=1 td=40n
+meas tran r3_40 when v(xmacro.row_t3)=$&top cross=1 td=40n
+meas tran c0_40 when v(xmacro.col_t0)=$&top cross=1 td=40n
+meas tran c1_40 when v(xmacro.col_t1)=$&top cross=1 td=40n
+meas tran i0_40 when v(xmacro.din_t0)=$&top cross=1 td=40n
+meas tran i1_40 when v(xmacro.din_t1)=$&top cross=1 td=40n
+meas tran i2_40 when v(xmacro.din_t2)=$&top cross=1 td=40n
+meas tran i3_40 when v(xmacro.din_t3)=$&top cross=1 td=40n
+meas tran r0_80 when v(xmacro.row_t0)=$&top cross=1 td=80n
+meas tran r1_80 when v(xmacro.row_t1)=$&top cross=1 td=80n
+meas tran r2_80 when v(xmacro.row_t2)=$&top cross=1 td=80n
+meas tran r3_80 when v(xmacro.row_t3)=$&top cross=1 td=80n
+meas tran c0_80 when v(xmacro.col_t0)=$&top cross=1 td=80n
+meas tran c1_80 when v(xmacro.col_t1)=$&top cross=1 td=80n
+meas tran w_60 when v(xmacro.wr_t)=$&top cross=1 td=60n
+meas tran en_60 when v(xmacro.xarray.en_d)=$&top rise=1 td=60n
+compose static_40 values $&r0_40 $&r1_40 $&r2_40 $&r3_40 $&c0_40 $&c1_40 $&i0_40 $&i1_40 $&i2_40 $&i3_40
+compose static_80 values $&r0_80 $&r1_80 $&r2_80 $&r3_80 $&c0_80 $&c1_80
+let margin_40 = en_40 - vecmax(static_40)
+let margin_80 = en_80 - vecmax(static_80)
+let margin_60 = en_60 - w_60
+compose margins values $&margin_40 $&margin_80 $&margin_60
+let enable_margin_ns = vecmin(margins) * 1e9
+echo "enable_margin_ns = $&enable_margin_ns"
+rusage cputime
+.endc

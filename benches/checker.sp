@@ -1,0 +1,25 @@
+StackSRAM checkerboard testbench
+
+.include $ROOT/benches/fixture.spice
+.option klu
+
+* Supplies, stacked for flat = 0 and flat for flat = 1
+* The mid-rail comes from the regulator model: 100 ohm with 20 mV peak-to-peak at
+* 5 MHz when stacked, 0 V when flat
+Vvdd vdd 0 {vdd}
+Vvss vss 0 0
+Vtop vtop 0 {vtop - flat * (vtop - vdd)}
+Vreg vreg 0 sin({vdd * (1 - flat)} {0.01 * (1 - flat)} 5meg)
+Rreg vreg vmid 100
+
+* Pattern
+apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_d din1_d din0_d] pattern
+.model pattern d_source(input_file="$ROOT/build/vectors/checker.vec")
+
+.control
+save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk)
+tran 20p 680n
+write checker.raw
+rusage cputime
+.endc
+.end

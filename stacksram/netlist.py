@@ -1,0 +1,156 @@
+"""Flattening of a SPICE netlist down to its MOS devices"""
+
+import os
+import re
+from dataclasses import dataclass
+
+MOS_MODEL = re.compile(r"^sky130_fd_pr__(n|p)fet_")
+GROUND = {"0", "gnd"}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass
+class Mos:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+    @property
+    def terminals(self):
+        return {"d": self.drain, "g": self.gate, "s": self.source, "b": self.body}
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    lines: list
+
+
+def logical_lines(text):
+    """Join continuations, drop comments and control blocks, lower-case."""
+    joined = []
+    in_control = False
+    for raw in text.splitlines():
+        line = raw.strip()
+        lowered = line.lower()
+        if lowered.startswith(".control"):
+            in_control = True
+            continue
+        if lowered.startswith(".endc"):
+            in_control = False
+            continue
+        if in_control or not line or line.startswith("*"):
+            continue
+        line = re.split(r"\s[$;]|^[$;]", line)[0].strip()
+        if not line:
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise NetlistError("a continuation line opens the netlist")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return [re.sub(r"\s*=\s*", "=", line).lower() for line in joined]
+
+
+def read_text(path, pdk_root=None):
+    """Read a deck and the project files that it includes, skipping kit model files."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/nonexistent-kit-root")
+    folder = os.path.dirname(os.path.abspath(path))
+    with open(path) as handle:
+        text = handle.read()
+    pieces = []
+    for line in text.splitlines():
+        match = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
+        if match:
+            target = match.group(1)
+            if not os.path.isabs(target):
+                target = os.path.join(folder, target)
+            if os.path.abspath(target).startswith(os.path.abspath(pdk_root)):
+                continue
+            if not os.path.exists(target):
+                raise NetlistError(f"included file {target} is missing")
+            pieces.append(read_text(target, pdk_root))
+        else:
+            pieces.append(line)
+    return "\n".join(pieces)
+
+
+def parse(text):
+    """Return the top-level lines and the subcircuits of a netlist."""
+    top, subckts = [], {}
+    current = None
+    for line in logical_lines(text):
+        tokens = line.split()
+        if tokens[0] == ".subckt":
+            if current is not None:
+                raise NetlistError(f"nested .subckt {tokens[1]} inside {current.name}")
+            ports = [token for token in tokens[2:] if "=" not in token and token != "params:"]
+            current = Subckt(tokens[1], ports, [])
+        elif tokens[0] == ".ends":
+            if current is None:
+                raise NetlistError(".ends with no open .subckt")
+            subckts[current.name] = current
+            current = None
+        elif tokens[0].startswith("."):
+            continue
+        elif current is not None:
+            current.lines.append(tokens)
+        else:
+            top.append(tokens)
+    if current is not None:
+        raise NetlistError(f".subckt {current.name} has no .ends")
+    return top, subckts
+
+
+def flatten(text):
+    """Return every MOS of the netlist with full hierarchical node names."""
+    top, subckts = parse(text)
+    devices = []
+
+    def node_name(node, prefix, mapping):
+        if node in GROUND:
+            return "0"
+        if node in mapping:
+            return mapping[node]
+        return prefix + node
+
+    def walk(lines, prefix, mapping, depth):
+        if depth > 30:
+            raise NetlistError("subcircuit nesting deeper than 30 levels")
+        for tokens in lines:
+            kind = tokens[0][0]
+            if kind == "x":
+                plain = [token for token in tokens[1:] if "=" not in token]
+                if not plain:
+                    raise NetlistError(f"instance {tokens[0]} names no subcircuit")
+                model, nodes = plain[-1], plain[:-1]
+                nodes = [node_name(node, prefix, mapping) for node in nodes]
+                path = prefix + tokens[0]
+                if MOS_MODEL.match(model):
+                    if len(nodes) != 4:
+                        raise NetlistError(f"MOS {path} has {len(nodes)} nodes, not 4")
+                    devices.append(Mos(path, model, *nodes))
+                elif model in subckts:
+                    child = subckts[model]
+                    if len(child.ports) != len(nodes):
+                        raise NetlistError(
+                            f"{path} gives {len(nodes)} nodes to {model}, which has {len(child.ports)} ports")
+                    walk(child.lines, path + ".", dict(zip(child.ports, nodes)), depth + 1)
+                elif not model.startswith("sky130_fd_pr__"):
+                    raise NetlistError(f"{path} uses {model}, which is neither a subcircuit nor a kit device")
+            elif kind == "m":
+                if len(tokens) < 6:
+                    raise NetlistError(f"MOS {tokens[0]} is short of nodes")
+                nodes = [node_name(node, prefix, mapping) for node in tokens[1:5]]
+                devices.append(Mos(prefix + tokens[0], tokens[5], *nodes))
+
+    walk(top, "", {}, 0)
+    return devices
