@@ -25,7 +25,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run $(CONFIG)
+	signoff run -j 6 $(CONFIG)
 
 check: build test signoff
 

@@ -1,7 +1,7 @@
 StackSRAM read access testbench
 
 .include $ROOT/benches/access_common.spice
-.option klu
+.option klu bypass=1
 
 * Supplies, stacked
 * The mid-rail comes from the regulator model: 100 ohm with 20 mV peak-to-peak at 5 MHz

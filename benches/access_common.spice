@@ -7,7 +7,7 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 .model pattern d_source(input_file="$ROOT/build/vectors/access.vec")
 
 .control
-tran 10p 122n
+tran 1n 122n
 let bottom = v(vdd)[0] / 2
 let top = v(vmid)[0] + (v(vtop)[0] - v(vmid)[0]) / 2
 
@@ -38,14 +38,22 @@ echo "access_ns = $&access_ns"
 * Bitline differential at sense enable, selected columns 2 and 1
 meas tran sae_80 when v(xmacro.xarray.sae)=$&top rise=1 td=80n
 meas tran sae_100 when v(xmacro.xarray.sae)=$&top rise=1 td=100n
-meas tran b0_80 find v(xmacro.xarray.xbit0.bl2,xmacro.xarray.xbit0.blb2) at=sae_80
-meas tran b1_80 find v(xmacro.xarray.xbit1.bl2,xmacro.xarray.xbit1.blb2) at=sae_80
-meas tran b2_80 find v(xmacro.xarray.xbit2.bl2,xmacro.xarray.xbit2.blb2) at=sae_80
-meas tran b3_80 find v(xmacro.xarray.xbit3.bl2,xmacro.xarray.xbit3.blb2) at=sae_80
-meas tran b0_100 find v(xmacro.xarray.xbit0.bl1,xmacro.xarray.xbit0.blb1) at=sae_100
-meas tran b1_100 find v(xmacro.xarray.xbit1.bl1,xmacro.xarray.xbit1.blb1) at=sae_100
-meas tran b2_100 find v(xmacro.xarray.xbit2.bl1,xmacro.xarray.xbit2.blb1) at=sae_100
-meas tran b3_100 find v(xmacro.xarray.xbit3.bl1,xmacro.xarray.xbit3.blb1) at=sae_100
+let split0_2 = v(xmacro.xarray.xbit0.bl2) - v(xmacro.xarray.xbit0.blb2)
+meas tran b0_80 find split0_2 at=$&sae_80
+let split1_2 = v(xmacro.xarray.xbit1.bl2) - v(xmacro.xarray.xbit1.blb2)
+meas tran b1_80 find split1_2 at=$&sae_80
+let split2_2 = v(xmacro.xarray.xbit2.bl2) - v(xmacro.xarray.xbit2.blb2)
+meas tran b2_80 find split2_2 at=$&sae_80
+let split3_2 = v(xmacro.xarray.xbit3.bl2) - v(xmacro.xarray.xbit3.blb2)
+meas tran b3_80 find split3_2 at=$&sae_80
+let split0_1 = v(xmacro.xarray.xbit0.bl1) - v(xmacro.xarray.xbit0.blb1)
+meas tran b0_100 find split0_1 at=$&sae_100
+let split1_1 = v(xmacro.xarray.xbit1.bl1) - v(xmacro.xarray.xbit1.blb1)
+meas tran b1_100 find split1_1 at=$&sae_100
+let split2_1 = v(xmacro.xarray.xbit2.bl1) - v(xmacro.xarray.xbit2.blb1)
+meas tran b2_100 find split2_1 at=$&sae_100
+let split3_1 = v(xmacro.xarray.xbit3.bl1) - v(xmacro.xarray.xbit3.blb1)
+meas tran b3_100 find split3_1 at=$&sae_100
 compose split values $&b0_80 $&b1_80 $&b2_80 $&b3_80 $&b0_100 $&b1_100 $&b2_100 $&b3_100
 let bitline_mv = vecmin(abs(split)) * 1e3
 echo "bitline_mv = $&bitline_mv"

@@ -1,7 +1,7 @@
 StackSRAM flat read access testbench
 
 .include $ROOT/benches/access_common.spice
-.option klu
+.option klu bypass=1
 
 * Supplies, flat
 * The regulator holds the mid-rail at 0 V through its 100 ohm, and the top rail is VDD

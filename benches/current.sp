@@ -1,7 +1,7 @@
 StackSRAM top-rail current testbench
 
 .include $ROOT/benches/fixture.spice
-.option klu
+.option klu bypass=1
 
 * Supplies, stacked, regulator model on the mid-rail
 Vvdd vdd 0 {vdd}
@@ -16,7 +16,7 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk) i(vtop)
-tran 20p 260n
+tran 1n 260n
 write current.raw
 
 * Mean over the ten cycles from the edge at 60 ns

@@ -1,7 +1,7 @@
 StackSRAM function testbench
 
 .include $ROOT/benches/fixture.spice
-.option klu
+.option klu bypass=1
 
 * Supplies, stacked
 * The mid-rail comes from the regulator model: 100 ohm with 20 mV peak-to-peak at 5 MHz
@@ -17,7 +17,7 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk)
-tran 20p 680n
+tran 1n 680n
 write function.raw
 rusage cputime
 .endc

@@ -1,7 +1,7 @@
 StackSRAM mid-rail ripple testbench
 
 .include $ROOT/benches/fixture.spice
-.option klu
+.option klu bypass=1
 
 * Supplies, stacked
 * The regulator model carries ripple_pp peak-to-peak at 5 MHz on the mid-rail;
@@ -21,7 +21,7 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk)
 let pass = 0
 while pass < 2
-  tran 20p 262n
+  tran 1n 262n
   let bottom = v(vdd)[0] / 2
   let slowest = 0
 

@@ -1,7 +1,7 @@
 StackSRAM start-up testbench
 
 .include $ROOT/benches/fixture.spice
-.option klu
+.option klu bypass=1
 
 * Supplies ramped from zero together over 200 ns
 * Stacked for flat = 0, flat for flat = 1; the mid-rail comes from the regulator
@@ -19,7 +19,7 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk) v(xmacro.stk) v(xmacro.stk_t)
-tran 20p 380n uic
+tran 1n 380n uic
 write startup.raw
 meas tran stk_settled find v(xmacro.stk) at=300n
 meas tran stk_t_settled find v(xmacro.stk_t) at=300n

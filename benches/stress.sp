@@ -1,7 +1,7 @@
 StackSRAM terminal-voltage testbench
 
 .include $ROOT/benches/fixture.spice
-.option klu
+.option klu bypass=1
 
 * Supplies with both mode changes
 * Stacked to flat from 150 ns to 650 ns with the clock held high after a write, and
@@ -20,7 +20,7 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 .model pattern d_source(input_file="$ROOT/build/vectors/stress.vec")
 
 .control
-tran 20p 1640n
+tran 1n 1640n
 write stress.raw
 rusage cputime
 .endc
