@@ -13,7 +13,7 @@ all: build
 # Controller image for d_cosim
 build/ctrl.vvp: $(RTL)
 	@mkdir -p build
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -s ctrl_cosim -o $@ $(RTL)
 
 # Pin patterns for d_source
 build/vectors/%.vec: tests/cases/%.ops stacksram/patterns.py

@@ -27,12 +27,9 @@ meas tran d0_100 when v(dout0)=$&bottom cross=1 td=100n
 meas tran d1_100 when v(dout1)=$&bottom cross=1 td=100n
 meas tran d2_100 when v(dout2)=$&bottom cross=1 td=100n
 meas tran d3_100 when v(dout3)=$&bottom cross=1 td=100n
-compose data_80 values $&d0_80 $&d1_80 $&d2_80 $&d3_80
-compose data_100 values $&d0_100 $&d1_100 $&d2_100 $&d3_100
-let access_80 = vecmax(data_80) - clk_80
-let access_100 = vecmax(data_100) - clk_100
-compose access_each values $&access_80 $&access_100
-let access_ns = vecmax(access_each) * 1e9
+let access_80 = max(max(d0_80, d1_80), max(d2_80, d3_80)) - clk_80
+let access_100 = max(max(d0_100, d1_100), max(d2_100, d3_100)) - clk_100
+let access_ns = max(access_80, access_100) * 1e9
 echo "access_ns = $&access_ns"
 
 * Bitline differential at sense enable, selected columns 2 and 1
@@ -54,8 +51,9 @@ let split2_1 = v(xmacro.xarray.xbit2.bl1) - v(xmacro.xarray.xbit2.blb1)
 meas tran b2_100 find split2_1 at=$&sae_100
 let split3_1 = v(xmacro.xarray.xbit3.bl1) - v(xmacro.xarray.xbit3.blb1)
 meas tran b3_100 find split3_1 at=$&sae_100
-compose split values $&b0_80 $&b1_80 $&b2_80 $&b3_80 $&b0_100 $&b1_100 $&b2_100 $&b3_100
-let bitline_mv = vecmin(abs(split)) * 1e3
+let split_80 = min(min(abs(b0_80), abs(b1_80)), min(abs(b2_80), abs(b3_80)))
+let split_100 = min(min(abs(b0_100), abs(b1_100)), min(abs(b2_100), abs(b3_100)))
+let bitline_mv = min(split_80, split_100) * 1e3
 echo "bitline_mv = $&bitline_mv"
 
 * Enable margin: wordline enable against the last static crossing, write at 40 ns and read at 80 ns
@@ -79,13 +77,9 @@ meas tran c0_80 when v(xmacro.col_t0)=$&top cross=1 td=80n
 meas tran c1_80 when v(xmacro.col_t1)=$&top cross=1 td=80n
 meas tran w_60 when v(xmacro.wr_t)=$&top cross=1 td=60n
 meas tran en_60 when v(xmacro.xarray.en_d)=$&top rise=1 td=60n
-compose static_40 values $&r0_40 $&r1_40 $&r2_40 $&r3_40 $&c0_40 $&c1_40 $&i0_40 $&i1_40 $&i2_40 $&i3_40
-compose static_80 values $&r0_80 $&r1_80 $&r2_80 $&r3_80 $&c0_80 $&c1_80
-let margin_40 = en_40 - vecmax(static_40)
-let margin_80 = en_80 - vecmax(static_80)
-let margin_60 = en_60 - w_60
-compose margins values $&margin_40 $&margin_80 $&margin_60
-let enable_margin_ns = vecmin(margins) * 1e9
+let last_40 = max(max(max(r0_40, r1_40), max(r2_40, r3_40)), max(max(c0_40, c1_40), max(max(i0_40, i1_40), max(i2_40, i3_40))))
+let last_80 = max(max(max(r0_80, r1_80), max(r2_80, r3_80)), max(c0_80, c1_80))
+let enable_margin_ns = min(min(en_40 - last_40, en_80 - last_80), en_60 - w_60) * 1e9
 echo "enable_margin_ns = $&enable_margin_ns"
 rusage cputime
 .endc

@@ -23,6 +23,5 @@ write current.raw
 meas tran top_rail avg i(vtop) from=60n to=260n
 let top_rail_ua = -top_rail * 1e6
 echo "top_rail_ua = $&top_rail_ua"
-rusage cputime
 .endc
 .end

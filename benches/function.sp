@@ -19,6 +19,5 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk)
 tran 1n 680n
 write function.raw
-rusage cputime
 .endc
 .end

@@ -23,6 +23,5 @@ tran 1n 380n uic
 write startup.raw
 meas tran stk_settled find v(xmacro.stk) at=300n
 meas tran stk_t_settled find v(xmacro.stk_t) at=300n
-rusage cputime
 .endc
 .end

@@ -22,6 +22,5 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 .control
 tran 1n 1640n
 write stress.raw
-rusage cputime
 .endc
 .end

@@ -1,0 +1,50 @@
+* Latch-type sense amplifier
+.subckt sense_amp dl dlb sae dout vmid vtop
+
+* fire on the rise of sae
+Xtail tail sae vmid vmid sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets the resolve time, about 250 ps at ss
+
+* compare dl and dlb
+Xin_p x1 dl tail vmid sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, about 4 mV of the offset
+Xin_n x2 dlb tail vmid sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, about 4 mV of the offset
+
+* regenerate
+* The threshold mismatch of the latch NMOS reaches the input at a gain of about
+* 1.2, more than that of the input pair, so they get the largest area.
+Xlat_np outn outp x1 vmid sky130_fd_pr__nfet_01v8 w=8 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3.2 um2, about 4 mV of the offset
+Xlat_nn outp outn x2 vmid sky130_fd_pr__nfet_01v8 w=8 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3.2 um2, about 4 mV of the offset
+Xlat_pp outn outp vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reaches the input at a gain below 0.1
+Xlat_pn outp outn vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reaches the input at a gain below 0.1
+
+* reset to vtop while sae is low
+Xrst_op outp sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrst_on outn sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrst_x1 x1 sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrst_x2 x2 sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* buffer the latch nodes
+* The hold latch must not load outn and outp unequally or kick back into them,
+* because that alone moved the offset by several millivolts.
+Xbn_p set outn vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbn_n set outn vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbp_p rst outp vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbp_n rst outp vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold dout while sae is low
+Xhold_set dout_b set vmid vmid sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ overpowers the keeper
+Xhold_rst dout rst vmid vmid sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ overpowers the keeper
+Xkeep_p dout dout_b vtop vtop sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ also drives the down crossing
+Xkeep_n dout dout_b vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xkeepb_p dout_b dout vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xkeepb_n dout_b dout vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* add local wire loads
+Cw_outp outp vmid 0.5f
+Cw_outn outn vmid 0.5f
+Cw_x1 x1 vmid 0.3f
+Cw_x2 x2 vmid 0.3f
+Cw_set set vmid 0.3f
+Cw_rst rst vmid 0.3f
+Cw_dout_b dout_b vmid 0.3f
+
+.ends sense_amp
