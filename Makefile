@@ -25,7 +25,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run -j 6 $(CONFIG)
+	signoff run -j 7 $(CONFIG)
 
 check: build test signoff
 

@@ -1,7 +1,7 @@
 StackSRAM top-rail current testbench
 
 .include $ROOT/benches/fixture.spice
-.option klu bypass=1
+.option klu
 
 * Supplies, stacked, regulator model on the mid-rail
 Vvdd vdd 0 {vdd}

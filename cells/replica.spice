@@ -2,17 +2,29 @@
 .subckt replica wle en_d wr pch_b sae done vmid vtop
 
 * drive the replica word line
-* The driver copies the row decoder's word-line driver. Its load is the four
-* discharging cells, the gate load of four more and a full word line of wire, so
-* rwl leads a real word line slightly and takes up part of the sae driver delay.
-Xrwd_pa rwl_b wle vtop vtop sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the word-line driver
-Xrwd_pb rwl_b vtop vtop vtop sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrwd_na rwl_b wle rwd_s vmid sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-Xrwd_nb rwd_s vtop vmid vmid sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-Xrwi_p rwl rwl_b vtop vtop sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the word-line driver
-Xrwi_n rwl rwl_b vmid vmid sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-Xrwl_on vmid rwl vmid vmid sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four access gates on a low cell node
-Xrwl_off vtop rwl vtop vmid sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four access gates on a high cell node
+* The path copies the row decoder from wle to a word line, with its low
+* predecoder NAND3, the predecode line and the word-line NAND2 and inverter.
+* The replica word line carries the four discharging cells, the gate load of
+* two more and the array's word-line wire, so it rises a little before a real
+* word line. That head start takes up part of the detector and sae driver delay.
+Xrpd_pa rpa_b vtop vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the low predecoder NAND3
+Xrpd_pb rpa_b vtop vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrpd_pc rpa_b wle vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrpd_na rpa_b vtop rpd_s1 vmid sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xrpd_nb rpd_s1 vtop rpd_s2 vmid sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xrpd_nc rpd_s2 wle vmid vmid sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xrpi_p rpa rpa_b vtop vtop sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ copy of the predecode line driver
+Xrpi_n rpa rpa_b vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrpl_n vtop rpa vtop vmid sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three more word-line NAND2 inputs
+Xrpl_p vtop rpa vtop vtop sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three more word-line NAND2 inputs
+Xrwd_pa rwl_b rpa vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the word-line NAND2
+Xrwd_pb rwl_b vtop vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrwd_na rwl_b rpa rwd_s vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrwd_nb rwd_s vtop vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrwi_p rwl rwl_b vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the word-line inverter
+Xrwi_n rwl rwl_b vmid vmid sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrwl_on vmid rwl vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two access gates on a low cell node
+Xrwl_off vtop rwl vtop vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two access gates on a high cell node
 
 * discharge rbl
 Xon0 rbl vtop rwl vmid vtop bitcell
@@ -47,19 +59,22 @@ Xwrinv_n wr_b wr vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 Xsen_pa sae_b rdet vtop vtop sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xsen_pb sae_b wr_b vtop vtop sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xsen_na sae_b rdet sen_s vmid sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ series pair, fast fall of sae_b
+Xsen_c sen_s vtop sen_s vmid sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack node when wr_b falls with rdet low
 Xsen_nb sen_s wr_b vmid vmid sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xsae_p sae sae_b vtop vtop sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ four sense amplifiers and the wire across the macro
-Xsae_n sae sae_b vmid vmid sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsae_p sae sae_b vtop vtop sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four sense amplifiers and the wire across the macro
+Xsae_n sae sae_b vmid vmid sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * refresh the discharging cells
 * rbl is pulled to vmid during a write, after sae, and on a read that is still
 * open when the write timer ends. This writes 0 into every discharging cell, so
 * cells found holding 1 at power-up are corrected and such a read still ends.
-Xrf_pe rfr_b wle vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pull-down follows rwl rather than wle, so it still holds rbl while rwl
+* falls, whose edge would otherwise couple rbl 0.2 V below vmid.
+Xrf_pe rfr_b rwl vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrf_pw rf_s1 wr vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrf_ps rf_s2 sae rf_s1 vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrf_pt rfr_b wdel rf_s2 vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrf_ne rfr_b wle rf_s3 vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrf_ne rfr_b rwl rf_s3 vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrf_nw rf_s3 wr vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrf_ns rf_s3 sae vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrf_nt rf_s3 wdel vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -68,22 +83,35 @@ Xrfi_n rfr rfr_b vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 Xrf_pull rbl rfr vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ writes the cells through their access devices
 
 * time the write pulse
-* From the rise of en_d to the fall of wle this takes about 1.05 ns at tt and 1.5 ns at ss.
-Xwt1_p wt1 en_d vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channels set the delay
-Xwt1_n wt1 en_d vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xwt2_p wt2 wt1 vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xwt2_n wt2 wt1 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xwt3_p wt3 wt2 vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xwt3_n wt3 wt2 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xwt4_p wt4 wt3 vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xwt4_n wt4 wt3 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xwt5_p wt5 wt4 vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xwt5_n wt5 wt4 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xwt6_p wdel wt5 vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xwt6_n wdel wt5 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Short inverters into MOS capacitors set the delay. Long-channel inverters were
+* tried first and their channel charge coupled each input edge 0.3 V past the
+* rails of the next node.
+Xwt1_p wt1 en_d vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwt1_n wt1 en_d vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwc1_n vmid wt1 vmid vmid sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 12 fF over the upper half of the swing
+Xwc1_p vtop wt1 vtop vtop sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 12 fF over the lower half of the swing
+Xwt2_p wt2 wt1 vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwt2_n wt2 wt1 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwc2_n vmid wt2 vmid vmid sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xwc2_p vtop wt2 vtop vtop sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xwt3_p wt3 wt2 vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwt3_n wt3 wt2 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwc3_n vmid wt3 vmid vmid sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xwc3_p vtop wt3 vtop vtop sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xwt4_p wt4 wt3 vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwt4_n wt4 wt3 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwc4_n vmid wt4 vmid vmid sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xwc4_p vtop wt4 vtop vtop sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xwt5_p wt5 wt4 vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwt5_n wt5 wt4 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwc5_n vmid wt5 vmid vmid sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xwc5_p vtop wt5 vtop vtop sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xwt6_p wdel wt5 vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwt6_n wdel wt5 vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xwg_pa wtrig_b wdel vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xwg_pb wtrig_b wr vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xwg_na wtrig_b wdel wg_s vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwg_c wg_s vtop wg_s vmid sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xwg_nb wg_s wr vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xwgi_p wtrig wtrig_b vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xwgi_n wtrig wtrig_b vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,6 +122,8 @@ Xwgi_n wtrig wtrig_b vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 Xdn_pe done_b en_d vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdn_ps done_b sae dn_s1 vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdn_pw dn_s1 wtrig dn_s2 vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdn_c1 dn_s1 vmid dn_s1 vtop sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdn_c2 dn_s2 vmid dn_s2 vtop sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdn_pd dn_s2 done vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdn_ne done_b en_d dn_s3 vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdn_ns dn_s3 sae vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -104,8 +134,10 @@ Xdone_n done done_b vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 
 * add local wire loads
 Cw_rbl rbl vmid 8f
-Cw_rwl rwl vmid 6f
+Cw_rpa_b rpa_b vmid 0.3f
+Cw_rpa rpa vmid 8f
 Cw_rwl_b rwl_b vmid 0.3f
+Cw_rwl rwl vmid 6f
 Cw_rdet rdet vmid 0.3f
 Cw_wr_b wr_b vmid 0.3f
 Cw_sae_b sae_b vmid 0.3f

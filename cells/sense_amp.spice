@@ -17,10 +17,14 @@ Xlat_pp outn outp vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 Xlat_pn outp outn vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reaches the input at a gain below 0.1
 
 * reset to vtop while sae is low
-Xrst_op outp sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrst_on outn sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The equalizer shares the charge between the two sides at once. Without it the
+* rising losing side coupled the winning node 0.35 V above vtop through the wide
+* latch NMOS at ff.
+Xrst_op outp sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrst_on outn sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrst_x1 x1 sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrst_x2 x2 sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xeq_out outp sae outn vtop sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffer the latch nodes
 * The hold latch must not load outn and outp unequally or kick back into them,

@@ -102,23 +102,4 @@ Cw_blb3 blb3 vmid 8f
 Cw_dl dl vmid 4f
 Cw_dlb dlb vmid 4f
 
-* load the word-line and precharge segments across four columns
-Cw_wl0 wl0 vmid 1.5f
-Cw_wl1 wl1 vmid 1.5f
-Cw_wl2 wl2 vmid 1.5f
-Cw_wl3 wl3 vmid 1.5f
-Cw_wl4 wl4 vmid 1.5f
-Cw_wl5 wl5 vmid 1.5f
-Cw_wl6 wl6 vmid 1.5f
-Cw_wl7 wl7 vmid 1.5f
-Cw_wl8 wl8 vmid 1.5f
-Cw_wl9 wl9 vmid 1.5f
-Cw_wl10 wl10 vmid 1.5f
-Cw_wl11 wl11 vmid 1.5f
-Cw_wl12 wl12 vmid 1.5f
-Cw_wl13 wl13 vmid 1.5f
-Cw_wl14 wl14 vmid 1.5f
-Cw_wl15 wl15 vmid 1.5f
-Cw_pch_b pch_b vmid 1.5f
-
 .ends column_group

@@ -12,14 +12,22 @@ To make the discharge independent of what the cells hold, both access devices of
 
 ## Fully matched replica word line
 
-With the full gate load of a word line on the replica word line, the replica tracked the real word line closely but the detector and the sae driver, about 125 ps at tt, came on top of the replica's own delay. The differential was 520 mV at tt and ss. The replica word line now carries the gate load of eight cells (its own four and four more) and a full word line of wire, so it leads a real word line by about 30 ps at tt and 57 ps at ss. The lead takes up part of the sense enable delay and grows with it at the slow corner.
+With the full gate load of a word line on the replica word line, the replica tracked the real word line closely, but the detector and the sae driver, about 125 ps at tt, came on top of the replica's own delay. The differential was 520 mV at tt and ss. The replica word line now carries the gate load of six cells (its own four and two more) and a full word line of wire, so it rises about 40 ps before a real word line at tt and 70 ps before it at ss. That head start takes up part of the sense enable delay and grows with it at the slow corner.
+
+## Write timer past the rails
+
+The write timer was first a chain of long-channel inverters (L = 0.5 um). The channel charge of each stage coupled its input edge onto its lightly loaded output before the stage switched, and at ff the nodes of the chain went up to 0.3 V past vtop or below vmid (2.10 V across one device, against the 1.98 V rule). The chain is now minimum-length inverters into MOS capacitors of 1.5/1 um on each node, which keeps every device of the replica under 1.96 V at tt and ff on the column-group testbench.
+
+The replica bit line itself went 0.2 V below vmid when rwl fell after a refresh, because four access gates couple the word-line edge onto it. The refresh pull-down now follows rwl instead of wle, so it still holds rbl while rwl falls.
 
 ## Result
 
 | figure (schematic, column-group testbench) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| bit line differential at sae, read of 0 (mV) | 325 | 291 | 301 | 284 | 299 |
-| bit line differential at sae, read of 1 (mV) | 315 | 284 | 291 | 276 | 289 |
-| real word line at half swing to sae (ps) | 236 | 345 | 210 | 274 | 259 |
+| bit line differential at sae, read of 0 (mV) | 300 | 254 | 281 | 238 | 284 |
+| bit line differential at sae, read of 1 (mV) | 289 | 248 | 270 | 232 | 274 |
+| real word line at half swing to sae (ps) | 224 | 321 | 200 | 249 | 249 |
+| write pulse, wle (ns) | 1.11 | 1.66 | 0.93 | 1.31 | 1.19 |
+| cell flip to end of word line, write of 1 (ps) | 727 | 1055 | 579 | 770 | 776 |
 
 The figures assume that the row decoder drives each word line at least as fast as the copy inside the replica. A faster driver raises the differential, and a slower one lowers it.

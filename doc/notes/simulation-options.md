@@ -17,3 +17,7 @@ The macro testbenches give `tran` a 1 ns step, which leaves the step to the trun
 | 1 ns step, klu, bypass | 6.9 | 4.159 | 0.753 | 0.405 |
 
 The netlist reading time cannot be cut from the testbench side, so it stays in every run of the macro.
+
+## Bypass and the current testbench
+
+Device bypass skips the evaluation of the large decoupling MOS, whose voltage moves little, and loses its charge: the current testbench read 155.0 uA at tt with bypass and 158.4 uA without, while every other block's share moved by less than 0.01 uA. The current testbench therefore runs without bypass, at about 24 minutes of CPU instead of 10. The timing testbenches keep it, since their figures moved by at most 9 ps.
