@@ -26,7 +26,9 @@ from the runs named in the README's table of results.
        recorded attempt in the crossing stress notes under doc/notes. The
        terminal-voltage limit is never eased; it stays unmet in signoff/pending
        with its best figure until an attempt meets it.
-     - crossing bench (make crossing), stress bench, row terminal_voltage
+     - crossing bench (make crossing): attempt 1 peaks at 2.36 V to 2.54 V,
+       attempt 2 (MIM coupling from shield source to drain) at most 1.917 V at
+       every corner; stress bench on the macro, row terminal_voltage
    * - R2
      - ff, 1.80 V, flat to stacked with the clock stopped: the bypass stays on
        until the detector fires near vmid = 0.35 V, when vtop is 2.18 V.
@@ -35,14 +37,17 @@ from the runs named in the README's table of results.
        vmid for up crossings, NMOS with its gate at vdd for down crossings), the
        node between them held at vmid when stacked, and a restorer in the
        receiving domain.
-     - crossing bench mode changes, stress bench, checker at flat = 1
+     - crossing bench mode changes (under the limit at every corner with
+       attempt 2), stress bench, checker at flat = 1 (no error at any corner
+       in the CI run)
    * - R3
      - ss, 1.62 V, -40 C: the only pull-down of a latch node is a clamp that
        stops at vmid + 0.85 V, so the latch cannot flip.
      - fatal
      - PMOS pull-downs driven from the shield nodes, and LVT PMOS for clamp,
        pull-down and latch.
-     - crossing bench flip at ss (and sf through the macro benches), access at ss
+     - crossing bench: the latch flips at tt, ss, ff, sf and fs; access at ss
+       6.22 ns and at sf 5.67 ns in the CI run
    * - R4
      - ss, a write to row 15 and then a read of row 0: stale wr and row bits
        open the old wordline and pull a bitline.
@@ -51,8 +56,8 @@ from the runs named in the README's table of results.
        top domain by more than the crossing skew and predecode (en_d in the row
        decoder). The delay acts on the rising edge only, so en_d falls one gate
        after act.
-     - checker bench (rows 0 and 15 alternate), enable_margin_ns of the access
-       bench
+     - checker bench (rows 0 and 15 alternate); enable_margin_ns of the access
+       bench, 0.57 ns (ff) to 1.58 ns (ss) in the CI run
    * - R5
      - ss: flop clock-to-output and buffer exceed the 0.6 ns first budgeted, and
        default XSPICE bridges add up to 1.8 ns.
@@ -60,7 +65,8 @@ from the runs named in the README's table of results.
      - Clock to act budgeted at 1.0 ns. Every bridge takes 1 ps except the
        registered outputs, which carry the slow-corner clock-to-output and slew
        of sky130_fd_sc_hd__dfxtp_1.
-     - clock_to_act_ns of the access bench
+     - clock_to_act_ns of the access bench, 0.35 ns (ff) to 0.71 ns (ss) in
+       the CI run
    * - R6
      - The bench table held about 850 cycle-equivalents against the CI time.
      - serious
@@ -90,7 +96,9 @@ from the runs named in the README's table of results.
        fixed time after it rises, whatever the clock level, so precharge is on
        and the wordlines are off while the clock is stopped.
      - stress bench: stacked to flat with the clock stopped high after a write,
-       flat to stacked with it stopped low, read back after each
+       flat to stacked with it stopped low, read back after each; every word
+       reads back at tt, ff and fs, and the held output is wrong for a time
+       after the return to stacked at ss and sf (open, see signoff/pending)
    * - C2
      - act from a clock gate arrives earlier than the registered row, data and
        wr, which the benches gave one flop delay, so a write can open the
@@ -99,7 +107,8 @@ from the runs named in the README's table of results.
      - act comes from the clock gate at transistor level (its earliest), the
        registered outputs carry the slow-corner clock-to-output at every corner
        (their latest), and the enable delay is sized against that skew.
-     - enable_margin_ns of the access bench at every corner, checker
+     - enable_margin_ns of the access bench at every corner (smallest 0.52 ns,
+       flat at ff), checker
    * - C3
      - Flat, ss, 1.62 V, -40 C: the up clamp PMOS with its gate at 0 V pulls the
        receiving gate down only to about abs(Vtp), near the receiver's trip
@@ -108,4 +117,5 @@ from the runs named in the README's table of results.
      - Both polarities pass through clamps into a cross-coupled restorer, so the
        side that arrives high pulls the other to the rail; mirrored for down
        crossings.
-     - crossing bench in flat mode at ss, checker and access_flat at ss
+     - crossing bench in flat mode at ss, checker at flat = 1 and access_flat
+       at every corner in the CI run

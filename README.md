@@ -32,7 +32,28 @@ A cycle works as follows. The controller registers row, col, din and wr at the r
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, and comes from the run named in its row. "CI run" is the clean-clone run of `.ci/run` (`make check`, `signoff run -j 7`) on this machine on 2026-12-20, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md.
+
+| row | limit | tt | ss | ff | sf | fs | status | run |
+|---|---|---|---|---|---|---|---|---|
+| function_typical, bit errors of 16 words written then read | 0 | 0 | | | | | met | CI run |
+| function, the same at every corner | 0 | 0 | 0 | 0 | 0 | 0 | met | CI run |
+| read_access, clock to dout, stacked (ns) | at most 8 | 3.99 | 6.22 | 3.58 | 5.67 | 4.21 | met | CI run |
+| bitline_differential at sense enable (mV) | at least 120 | 335 | 333 | 308 | 699 | 283 | met | CI run |
+| flat_access, clock to dout, flat (ns), stretch | at most 4 | 3.65 | 6.11 | 3.13 | 5.66 | 3.68 | missed at ss and sf | CI run |
+| ripple_access, change with 100 mV ripple (%) | at most 15 | | 8.3 | | | | met | CI run |
+| checkerboard, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | CI run |
+| sense_offset_sigma, 100 samples (mV) | at most 10 | 5.55 | | | | | met | CI run |
+| terminal_voltage, worst terminal pair (V) | at most 1.98 | 2.146 | 1.971 | 2.128 | 3.122 | 2.106 | missed, pending | CI run |
+| startup, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | CI run |
+| top_rail_current (uA) | at most 120 | 173.9 | | | | | missed, pending | CI run |
+| model_agreement, read_failure | | | | | | | not built, pending | none |
+| logic_bench, logic_reset, flow rows | | | | | | | not built, pending | none |
+
+The access testbench also prints the clock-to-act time, 0.41 ns at tt and 0.71 ns at ss against the 1.0 ns budget, and the margin from the last static crossing to the wordline enable, 0.75 ns at tt and 0.57 ns at ff (0.52 ns flat at ff), its smallest. The stress testbench reads back every word at tt, ff and fs, and 3 and 6 wrong bits at ss and sf around the mode changes (see signoff/pending).
+
+The crossing pair alone stays at or under 1.917 V at every corner, with stacked delays of at most 0.96 ns (up) and 1.02 ns (down) and flat delays of at most 1.07 ns and 0.67 ns (crossing testbench, `make crossing` and `signoff sim` at sf and fs on 2026-12-20, stress attempt 2 of the crossing cell). CI does not run it, because no row of the specification uses it until the crossing pair is drawn.
+
 
 ## Getting started
 
@@ -52,7 +73,21 @@ make check
 
 ## Run cost
 
-RUN_COST_TABLE
+The cost of the whole macro is set by two things. ngspice reads the macro's 3247 MOS in about 70 s (the access run at tt less its six cycles), because each kit MOS carries its own copies of 48 binned model cards, and it needs 2.6 GB for each run, which limits CI to seven parallel runs. A 50 MHz cycle at tt then costs about 37 s of CPU, taken from the function and access runs at tt below. Each ngspice run is single-threaded, so its wall time equals its CPU time (1238 s of user time against 1245 s of wall time in a development run of the function testbench at tt, measured with /usr/bin/time).
+
+| testbench | cycles | runs | wall time of one run (s) | all runs (CPU min) |
+|---|---|---|---|---|
+| function | 34 | 5 | 1233 to 1405 | 109 |
+| checker | 34 | 10 | 1131 to 1314 | 202 |
+| access | 6 | 5 | 227 to 297 | 23 |
+| access_flat | 6 | 5 | 253 to 303 | 23 |
+| stress | 11 and 2 ramps of 0.5 us | 5 | 539 to 687 | 53 |
+| startup | 2 and a ramp | 10 | 108 to 146 | 21 |
+| ripple | 22 | 1 | 891 | 15 |
+| current | 12 | 1 | 491 | 8 |
+| offset | none | 100 | 3 to 5 | 6 |
+
+Figures are from the CI run. The whole `.ci/run` took 4284 s (71 minutes) on 8 cores with `signoff run -j 7`, against the aim of 30 minutes. Nothing was dropped to shorten it. The checker and function testbenches hold the cycles their rows name, and together take 68% of the CPU.
 
 ## Open items
 

@@ -1,23 +1,25 @@
 # Terminal voltage of the whole macro
 
-## First run
+## Failing case
 
-The stress testbench writes and reads stacked, changes to flat with the clock held high after a write, reads and writes flat, changes back with the clock held low, and reads every word back (run `signoff sim signoff/stacksram.toml stress --corner tt`, schematic, crossing cells of stress attempt 2). Every word read back, and 117 of 3221 MOS exceeded 1.98 V. The worst was 2.165 V.
+The stress testbench writes and reads stacked, changes to flat with the clock held high after a write, reads and writes flat, changes back with the clock held low, and reads every word back. In the CI run of 2026-12-20 (schematic, crossing cells of stress attempt 2) the worst terminal pair was over the specification's 1.98 V at four corners.
 
-| block | devices over 1.98 V | worst (V) | pair | moment |
-|---|---|---|---|---|
-| row_decoder, NAND3 of the low predecoder (top NMOS) | 16 | 2.165 | drain-source | stacked read at 1581.7 ns |
-| controller, kit dlygate4sd3_1 of the act limiter | 42 | 2.135 | drain-gate | stacked edges at 21 ns to 1623 ns |
-| sense_amp, output latch | 32 | 2.057 | drain-gate | stacked read at 1587.4 ns |
-| controller, kit dlclkp_1 and and2b_1 | 2 | 2.054 | drain-source | stacked edge at 20.2 ns |
-| replica, write-timer stages | 25 | 2.032 | drain-source and gate-source | stacked read at 1583.2 ns |
+| corner | worst (V) | device | pair |
+|---|---|---|---|
+| tt | 2.146 | row_decoder, top NMOS of a low-predecoder NAND3 | drain-source, read edge |
+| ss | 1.971 | the same device | drain-source, read edge |
+| ff | 2.128 | controller, kit dlygate4sd3_1 of the act limiter | drain-gate, clock edge |
+| sf | 3.122 | mode_detect and decap at 0 ns | gate-body, operating point |
+| fs | 2.106 | controller, kit dlygate4sd3_1 of the act limiter | drain-gate, clock edge |
 
-The crossing cells and the mode detector stay under the limit in the macro, as they did alone.
+At tt, 61 of 3247 MOS were over: 17 in the row decoder (the NAND3 stacks and the first stage of the enable delay), 42 in the seven kit delay cells of the act limiter, and one each in the kit clock gate and the limiter's and2b_1. The crossing cells, the column periphery and the mode detector stayed under the limit during the run at tt.
 
 ## Cause
 
-Every excess falls on a switching edge of an ordinary static gate and none on a mode change. A fast input edge couples through the gate-drain capacitance and carries the output past its rail before the gate has switched, and an internal node of a series stack (the NAND3's middle node, the delay cell's stacked devices) swings the other way. At 1.80 V the rule leaves 180 mV for that overshoot and undershoot together. The kit's dlygate4sd3_1 exceeds it on its own, between 0 V and VDD.
+Every excess at tt, ff and fs falls on a switching edge of an ordinary static gate, none on a mode change. A fast input edge couples through the gate-drain capacitance and carries the output past its rail before the gate has switched, and the middle node of a series stack swings the other way. At 1.80 V the rule leaves 180 mV for both together. The kit's dlygate4sd3_1 exceeds it on its own between 0 V and VDD.
+
+At sf the operating point put vmid near 3.1 V before the first time step, so the peak is at 0 ns and comes from the start of the transient, not from the circuit in use. The operating point of the macro at sf must be pinned (latch initial states, or a ramp of the rails as in the start-up testbench) before that corner's figure means anything.
 
 ## Next attempt
 
-The terminal_voltage row stays unmet at 2.165 V. The edges into the listed gates must be slowed against their loads, the series stacks given a node capacitance or a shorter stack, and the act limiter built from kit cells whose internal nodes stay within the rails. The rule is never eased.
+The terminal_voltage row stays unmet with these figures. The decoder's NAND3 stacks need a node capacitance or a shorter stack and slower input edges, and the act limiter needs kit cells whose internal nodes stay within the rails. The rule is never eased.

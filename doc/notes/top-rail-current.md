@@ -74,3 +74,7 @@ Smaller savings that should leave every other figure as it is:
 | precharge PMOS from 0.84 um to 0.42 um, which lightens pch_b | about 2 |
 
 These are estimated from the measured shares and were not simulated. Together they are far short of the 38 uA needed, so the current row stays unmet until the crossing changes.
+
+## Figure with the final column cells
+
+The breakdown above was measured on the column cells of an earlier revision. With the sense amplifier and replica that the macro now uses, and without bypass, the CI run of 2026-12-20 gives 173.9 uA at tt. The row stays unmet.
