@@ -31,7 +31,8 @@ check: build test signoff
 
 # One write and read pass of the macro at the typical corner
 demo: build
-	signoff sim $(CONFIG) function --corner tt
+	signoff sim $(CONFIG) function --corner tt --out build/demo
+	grep readback build/demo/spec/function/tt/post.log
 
 # Crossing cell alone at the three corners of its first attempt
 crossing: build
