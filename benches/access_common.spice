@@ -81,5 +81,4 @@ let last_40 = max(max(max(r0_40, r1_40), max(r2_40, r3_40)), max(max(c0_40, c1_4
 let last_80 = max(max(max(r0_80, r1_80), max(r2_80, r3_80)), max(c0_80, c1_80))
 let enable_margin_ns = min(min(en_40 - last_40, en_80 - last_80), en_60 - w_60) * 1e9
 echo "enable_margin_ns = $&enable_margin_ns"
-rusage cputime
 .endc

@@ -21,3 +21,7 @@ The netlist reading time cannot be cut from the testbench side, so it stays in e
 ## Bypass and the current testbench
 
 Device bypass skips the evaluation of the large decoupling MOS, whose voltage moves little, and loses its charge: the current testbench read 155.0 uA at tt with bypass and 158.4 uA without, while every other block's share moved by less than 0.01 uA. The current testbench therefore runs without bypass, at about 24 minutes of CPU instead of 10. The timing testbenches keep it, since their figures moved by at most 9 ps.
+
+## Bypass and the stress testbench
+
+The stress testbench also runs with bypass, and it was not compared with a run without it. Since bypass lost the decoupling charge in the current testbench, its peak terminal voltages may read low by an amount not yet measured. The comparison is an open item in signoff/pending.
