@@ -4,7 +4,22 @@ import os
 import re
 from dataclasses import dataclass
 
-MOS_MODEL = re.compile(r"^sky130_fd_pr__(n|p)fet_")
+# Thin-oxide MOS of the kit, the only transistors the macro may hold
+MOS_MODELS = {
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__nfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__pfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8_hvt",
+    "sky130_fd_pr__special_nfet_01v8",
+    "sky130_fd_pr__special_pfet_01v8_hvt",
+    "sky130_fd_pr__special_nfet_latch",
+    "sky130_fd_pr__special_nfet_pass",
+    "sky130_fd_pr__special_pfet_pass",
+}
+
+# Kit devices without a gate, which the scan passes over
+OTHER_DEVICES = re.compile(r"^sky130_fd_pr__(cap_mim_m3_[12]|diode_\w+|res_\w+)$")
 GROUND = {"0", "gnd"}
 
 
@@ -134,10 +149,12 @@ def flatten(text):
                 model, nodes = plain[-1], plain[:-1]
                 nodes = [node_name(node, prefix, mapping) for node in nodes]
                 path = prefix + tokens[0]
-                if MOS_MODEL.match(model):
+                if model in MOS_MODELS:
                     if len(nodes) != 4:
                         raise NetlistError(f"MOS {path} has {len(nodes)} nodes, not 4")
                     devices.append(Mos(path, model, *nodes))
+                elif model.startswith("sky130_fd_pr__") and not OTHER_DEVICES.match(model):
+                    raise NetlistError(f"{path} uses the kit device {model}, which the scan does not know")
                 elif model in subckts:
                     child = subckts[model]
                     if len(child.ports) != len(nodes):
@@ -149,6 +166,8 @@ def flatten(text):
             elif kind == "m":
                 if len(tokens) < 6:
                     raise NetlistError(f"MOS {tokens[0]} is short of nodes")
+                if tokens[5] not in MOS_MODELS:
+                    raise NetlistError(f"MOS {prefix + tokens[0]} uses the model {tokens[5]}, which the scan does not know")
                 nodes = [node_name(node, prefix, mapping) for node in tokens[1:5]]
                 devices.append(Mos(prefix + tokens[0], tokens[5], *nodes))
 

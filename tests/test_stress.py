@@ -111,3 +111,22 @@ def test_port_count_mismatch_fails():
 
 def test_deck_without_mos_fails(tmp_path):
     assert run_case(tmp_path, deck="* empty\nr1 na 0 1k\n") == 1
+
+
+def test_special_kit_nfet_is_read():
+    deck = DECK.replace("X1 a b n 0 sky130_fd_pr__nfet_01v8", "X1 a b n 0 sky130_fd_pr__special_nfet_01v8")
+    devices = flatten(deck)
+    assert [device.model for device in devices] == ["sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"]
+
+
+def test_unknown_kit_transistor_fails():
+    deck = DECK.replace("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_g5v0d10v5")
+    with pytest.raises(NetlistError, match="does not know"):
+        flatten(deck)
+    with pytest.raises(NetlistError, match="does not know"):
+        flatten(DECK.replace("X1 a b n 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", "M1 a b n 0 nmos_model w=0.42 l=0.15"))
+
+
+def test_capacitor_is_passed_over():
+    deck = DECK.replace(".ends", "XC1 a c sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n.ends")
+    assert len(flatten(deck)) == 2
