@@ -6,7 +6,7 @@ PATTERNS := $(wildcard tests/cases/*.ops)
 VECTORS := $(patsubst tests/cases/%.ops,build/vectors/%.vec,$(PATTERNS))
 RTL := rtl/ctrl_cosim.sv rtl/ctrl.sv
 
-.PHONY: all build test signoff check demo crossing clean
+.PHONY: all build test signoff check demo crossing corners clean
 
 all: build
 
@@ -39,6 +39,12 @@ crossing: build
 	signoff sim $(CONFIG) crossing --corner tt
 	signoff sim $(CONFIG) crossing --corner ss
 	signoff sim $(CONFIG) crossing --corner ff
+
+# Shortest benches at the crossings of the supply, temperature and passive ranges
+# Slow and cold is the ss corner of the sign-off; the other three are in benches/corners.toml.
+corners: build
+	signoff sim benches/corners.toml crossing access access_flat startup offset \
+	  --corner ss,ff_low_hot,ss_rc_low,ff_rc_high -j 7 --out build/corners
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 
 .control
 tran 1n 122n
+write access.raw v(vmid) v(vreg)
 let bottom = v(vdd)[0] / 2
 let top = v(vmid)[0] + (v(vtop)[0] - v(vmid)[0]) / 2
 

@@ -3,6 +3,10 @@ StackSRAM top-rail current testbench
 .include $ROOT/benches/fixture.spice
 .option klu
 
+* Start every latch in the stacked state
+.param start_flat=0
+.include $ROOT/benches/initial_state.spice
+
 * Supplies, stacked, regulator model on the mid-rail
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
@@ -15,7 +19,7 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 .model pattern d_source(input_file="$ROOT/build/vectors/current.vec")
 
 .control
-save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk) i(vtop)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk) v(vmid) v(vreg) i(vtop)
 tran 1n 260n
 write current.raw
 

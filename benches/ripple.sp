@@ -3,6 +3,10 @@ StackSRAM mid-rail ripple testbench
 .include $ROOT/benches/fixture.spice
 .option klu bypass=1
 
+* Start every latch in the stacked state
+.param start_flat=0
+.include $ROOT/benches/initial_state.spice
+
 * Supplies, stacked
 * The regulator model is clean until 260 ns, then carries 100 mV peak-to-peak
 * at 5 MHz on the mid-rail, so the ten reads from 260 ns to 440 ns step
@@ -20,8 +24,9 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 .model pattern d_source(input_file="$ROOT/build/vectors/ripple.vec")
 
 .control
-save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk) v(vmid) v(vreg)
 tran 1n 462n
+write ripple.raw
 let bottom = v(vdd)[0] / 2
 
 * Slowest access of every bit on the clean reads from 80 ns to 240 ns

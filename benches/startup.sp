@@ -18,7 +18,7 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 .model pattern d_source(input_file="$ROOT/build/vectors/startup.vec")
 
 .control
-save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk) v(xmacro.stk) v(xmacro.stk_t)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk) v(xmacro.stk) v(xmacro.stk_t) v(vmid) v(vreg)
 tran 1n 380n uic
 write startup.raw
 meas tran stk_settled find v(xmacro.stk) at=300n

@@ -3,6 +3,10 @@ StackSRAM terminal-voltage testbench
 .include $ROOT/benches/fixture.spice
 .option klu bypass=1
 
+* Start every latch in the stacked state
+.param start_flat=0
+.include $ROOT/benches/initial_state.spice
+
 * Supplies with both mode changes
 * Stacked to flat from 150 ns to 650 ns with the clock held high after a write, and
 * back from 950 ns to 1450 ns with the clock held low; the rails move together, so
