@@ -24,4 +24,4 @@ Device bypass skips the evaluation of the large decoupling MOS, whose voltage mo
 
 ## Bypass and the stress testbench
 
-The stress testbench also runs with bypass, and it was not compared with a run without it. Since bypass lost the decoupling charge in the current testbench, its peak terminal voltages may read low by an amount not yet measured. The comparison is an open item in signoff/pending.
+The stress testbench runs with bypass. It was compared once with a copy of the same deck without bypass, both at tt on the macro with the crossing cells of stress attempt 2 (development runs of 2026-12-21). The worst device and its moment were the same in both, a low-predecoder NAND3 NMOS at 41.8 ns, and the peak was 2.1415 V with bypass against 2.1443 V without. Every word read back in both runs. Bypass therefore reads the peak about 3 mV low, which matters only for a figure within 3 mV of the 1.98 V limit, and the testbench keeps it.
