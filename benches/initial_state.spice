@@ -1,8 +1,10 @@
 * Defined starting state of the macro testbenches
+* Written by python3 -m stacksram.initial_state; do not edit by hand.
 
 * The operating point alone can settle on a false solution (at sf it once put
-* vmid near 3.1 V), so every latch starts in the state that the testbench's
-* mode and a cleared controller give. start_flat is 0 for stacked and 1 for flat.
+* vmid near 3.1 V) or leave a latch balanced, so every latch starts in the
+* state that the testbench's mode and a cleared controller give. The deck sets
+* start_flat to 0 for stacked and 1 for flat before it includes this file.
 .param start_mid = {vdd * (1 - start_flat)}
 .param start_top = {vtop - start_flat * (vtop - vdd)}
 
@@ -40,3 +42,261 @@
 .ic v(xmacro.xarray.xreplica.xon1.q)={start_mid} v(xmacro.xarray.xreplica.xon1.qb)={start_top}
 .ic v(xmacro.xarray.xreplica.xon2.q)={start_mid} v(xmacro.xarray.xreplica.xon2.qb)={start_top}
 .ic v(xmacro.xarray.xreplica.xon3.q)={start_mid} v(xmacro.xarray.xreplica.xon3.qb)={start_top}
+
+* Array cells holding 0
+.ic v(xmacro.xarray.xbit0.xcell0_0.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_1.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_2.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_3.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_4.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_5.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_6.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_7.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_8.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_9.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_10.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_11.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_12.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_13.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_14.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell0_15.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_0.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_1.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_2.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_3.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_4.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_5.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_6.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_7.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_8.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_9.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_10.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_11.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_12.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_13.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_14.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell1_15.q)={start_mid} v(xmacro.xarray.xbit0.xcell1_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_0.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_1.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_2.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_3.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_4.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_5.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_6.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_7.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_8.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_9.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_10.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_11.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_12.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_13.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_14.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell2_15.q)={start_mid} v(xmacro.xarray.xbit0.xcell2_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_0.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_1.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_2.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_3.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_4.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_5.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_6.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_7.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_8.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_9.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_10.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_11.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_12.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_13.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_14.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit0.xcell3_15.q)={start_mid} v(xmacro.xarray.xbit0.xcell3_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_0.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_1.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_2.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_3.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_4.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_5.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_6.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_7.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_8.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_9.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_10.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_11.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_12.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_13.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_14.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell0_15.q)={start_mid} v(xmacro.xarray.xbit1.xcell0_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_0.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_1.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_2.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_3.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_4.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_5.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_6.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_7.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_8.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_9.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_10.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_11.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_12.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_13.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_14.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell1_15.q)={start_mid} v(xmacro.xarray.xbit1.xcell1_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_0.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_1.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_2.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_3.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_4.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_5.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_6.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_7.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_8.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_9.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_10.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_11.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_12.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_13.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_14.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell2_15.q)={start_mid} v(xmacro.xarray.xbit1.xcell2_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_0.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_1.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_2.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_3.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_4.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_5.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_6.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_7.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_8.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_9.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_10.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_11.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_12.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_13.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_14.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit1.xcell3_15.q)={start_mid} v(xmacro.xarray.xbit1.xcell3_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_0.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_1.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_2.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_3.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_4.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_5.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_6.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_7.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_8.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_9.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_10.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_11.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_12.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_13.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_14.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell0_15.q)={start_mid} v(xmacro.xarray.xbit2.xcell0_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_0.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_1.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_2.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_3.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_4.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_5.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_6.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_7.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_8.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_9.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_10.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_11.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_12.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_13.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_14.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell1_15.q)={start_mid} v(xmacro.xarray.xbit2.xcell1_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_0.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_1.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_2.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_3.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_4.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_5.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_6.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_7.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_8.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_9.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_10.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_11.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_12.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_13.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_14.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell2_15.q)={start_mid} v(xmacro.xarray.xbit2.xcell2_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_0.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_1.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_2.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_3.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_4.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_5.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_6.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_7.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_8.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_9.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_10.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_11.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_12.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_13.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_14.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit2.xcell3_15.q)={start_mid} v(xmacro.xarray.xbit2.xcell3_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_0.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_1.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_2.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_3.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_4.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_5.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_6.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_7.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_8.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_9.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_10.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_11.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_12.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_13.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_14.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell0_15.q)={start_mid} v(xmacro.xarray.xbit3.xcell0_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_0.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_1.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_2.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_3.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_4.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_5.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_6.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_7.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_8.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_9.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_10.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_11.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_12.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_13.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_14.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell1_15.q)={start_mid} v(xmacro.xarray.xbit3.xcell1_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_0.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_1.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_2.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_3.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_4.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_5.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_6.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_7.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_8.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_9.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_10.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_11.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_12.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_13.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_14.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell2_15.q)={start_mid} v(xmacro.xarray.xbit3.xcell2_15.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_0.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_0.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_1.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_1.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_2.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_2.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_3.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_3.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_4.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_4.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_5.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_5.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_6.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_6.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_7.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_7.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_8.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_8.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_9.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_9.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_10.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_10.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_11.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_11.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_12.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_12.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_13.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_13.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_14.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_14.qb)={start_top}
+.ic v(xmacro.xarray.xbit3.xcell3_15.q)={start_mid} v(xmacro.xarray.xbit3.xcell3_15.qb)={start_top}

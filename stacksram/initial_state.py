@@ -1,0 +1,68 @@
+"""Initial conditions on every latch of the macro, for its testbenches"""
+
+import argparse
+import sys
+
+UP_CROSSINGS = ["act", "row0", "row1", "row2", "row3", "col0", "col1", "din0", "din1", "din2", "din3", "wr"]
+BITS = 4
+COLUMNS = 4
+ROWS = 16
+REPLICA_CELLS = 4
+
+
+def pair(first, first_value, second, second_value):
+    return f".ic v({first})={first_value} v({second})={second_value}"
+
+
+def deck_text():
+    """Return the include file, every latch holding 0 and every crossing input low."""
+    lines = [
+        "* Defined starting state of the macro testbenches",
+        f"* Written by python3 -m stacksram.initial_state; do not edit by hand.",
+        "",
+        "* The operating point alone can settle on a false solution (at sf it once put",
+        "* vmid near 3.1 V) or leave a latch balanced, so every latch starts in the",
+        "* state that the testbench's mode and a cleared controller give. The deck sets",
+        "* start_flat to 0 for stacked and 1 for flat before it includes this file.",
+        ".param start_mid = {vdd * (1 - start_flat)}",
+        ".param start_top = {vtop - start_flat * (vtop - vdd)}",
+        "",
+        "* Mode detector",
+        pair("xmacro.xmode.flat", "{vdd * start_flat}", "xmacro.xmode.stacked", "{start_top * (1 - start_flat)}"),
+        "",
+        "* Up crossings, every input low",
+    ]
+    for name in UP_CROSSINGS:
+        lines.append(pair(f"xmacro.xup_{name}.latch_neg", "{start_top}", f"xmacro.xup_{name}.latch_pos", "{start_mid}"))
+    lines += ["", "* Down crossings, every sense amplifier holding 0"]
+    for bit in range(BITS):
+        lines.append(pair(f"xmacro.xdn{bit}.latch_neg", "{vdd}", f"xmacro.xdn{bit}.latch_pos", "0"))
+    lines += ["", "* Sense-amplifier hold latches at 0"]
+    for bit in range(BITS):
+        lines.append(pair(f"xmacro.dout_t{bit}", "{start_mid}", f"xmacro.xarray.xbit{bit}.xsense.dout_b", "{start_top}"))
+    lines += ["", "* Replica cells holding 0 on the replica bit line, as its refresh leaves them"]
+    for cell in range(REPLICA_CELLS):
+        lines.append(pair(f"xmacro.xarray.xreplica.xon{cell}.q", "{start_mid}",
+                          f"xmacro.xarray.xreplica.xon{cell}.qb", "{start_top}"))
+    lines += ["", "* Array cells holding 0"]
+    for bit in range(BITS):
+        for column in range(COLUMNS):
+            for row in range(ROWS):
+                cell = f"xmacro.xarray.xbit{bit}.xcell{column}_{row}"
+                lines.append(pair(f"{cell}.q", "{start_mid}", f"{cell}.qb", "{start_top}"))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output", nargs="?", default="benches/initial_state.spice")
+    args = parser.parse_args(argv)
+    text = deck_text()
+    with open(args.output, "w") as handle:
+        handle.write(text)
+    print(f"initial_state: {text.count('.ic ')} lines of initial conditions written to {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+"""Initial conditions of the macro testbenches"""
+
+import pathlib
+import re
+
+from stacksram import initial_state
+from stacksram.netlist import parse
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def test_committed_file_matches_its_generator():
+    assert (ROOT / "benches/initial_state.spice").read_text() == initial_state.deck_text()
+
+
+def test_every_array_and_replica_cell_starts_at_zero():
+    text = initial_state.deck_text()
+    cells = re.findall(r"v\((xmacro\.xarray\.xbit\d\.xcell\d_\d+)\.q\)=\{start_mid\} v\(\1\.qb\)=\{start_top\}", text)
+    assert len(set(cells)) == 256
+    assert text.count("xreplica.xon") == 8
+
+
+def test_named_cells_exist_in_the_macro():
+    # Every instance path named in the file must be an instance of the macro's levels
+    sources = sorted((ROOT / "levels").glob("*.spice")) + sorted((ROOT / "cells").glob("*.spice"))
+    text = "\n".join(line for path in sources for line in path.read_text().splitlines()
+                     if not line.lower().startswith(".include"))
+    _, subckts = parse(text)
+    for path in set(re.findall(r"v\((xmacro(?:\.\w+)*)\.\w+\)", initial_state.deck_text())):
+        parts = path.split(".")
+        model = "stacksram"
+        for part in parts[1:]:
+            lines = subckts[model].lines
+            match = [tokens for tokens in lines if tokens[0] == part]
+            assert match, f"{part} is not an instance of {model}"
+            model = [token for token in match[0][1:] if "=" not in token][-1]
