@@ -48,8 +48,8 @@ Xdn dn_in dn_out stk stk_b stk_t stk_tb 0 vdd vmid vtop ls_dn
 Xdn_load dn_out 0 0 vdd vdd dn_pin sky130_fd_sc_hd__buf_4
 Cw_dn_pin dn_pin 0 20f
 
-* Start stacked with both inputs low
-.ic v(xup.latch_neg)={vtop} v(xup.latch_pos)={vdd} v(xdn.latch_neg)={vdd} v(xdn.latch_pos)=0
+* Start stacked with both inputs low and both latches wrong
+.ic v(xup.latch_neg)={vdd} v(xup.latch_pos)={vtop} v(xdn.latch_neg)=0 v(xdn.latch_pos)={vdd}
 .ic v(xdetect.flat)=0 v(xdetect.stacked)={vtop}
 
 .control
@@ -108,6 +108,16 @@ let again_up_fall_ns = again_up_fall_s * 1e9
 let again_dn_rise_ns = again_dn_rise_s * 1e9
 let again_dn_fall_ns = again_dn_fall_s * 1e9
 
+* Time the correction of the wrong start
+* A latch that has not turned by 4 ns keeps its preset of 1 s and fails.
+let up_recover_s = 1
+let dn_recover_s = 1
+meas tran up_recover_s when up_latch_v=-$&half fall=1
+meas tran dn_recover_s when dn_latch_v=-$&half fall=1
+let up_recover_ns = up_recover_s * 1e9
+let dn_recover_ns = dn_recover_s * 1e9
+let wrong_start_errors = (up_recover_s gt 4e-9) + (dn_recover_s gt 4e-9)
+
 * Sample each latch before and after every stacked edge
 * Samples start at 0 V, which fails every check, in case a measure is lost.
 foreach name up_latch_1 up_latch_2 up_latch_3 up_latch_4 up_latch_5 up_latch_6 dn_latch_1 dn_latch_2 dn_latch_3 dn_latch_4 dn_latch_5 dn_latch_6
@@ -128,6 +138,19 @@ meas tran dn_latch_6 find dn_latch_v at=1219n
 let up_flip = (up_latch_1 lt -$&half) and (up_latch_2 gt $&half) and (up_latch_3 lt -$&half) and (up_latch_4 lt -$&half) and (up_latch_5 gt $&half) and (up_latch_6 lt -$&half)
 let dn_flip = (dn_latch_1 lt -$&half) and (dn_latch_2 gt $&half) and (dn_latch_3 lt -$&half) and (dn_latch_4 gt $&half) and (dn_latch_5 lt -$&half) and (dn_latch_6 gt $&half)
 
+* Sample both latches after every flat edge
+foreach name up_flat_1 up_flat_2 up_flat_3 dn_flat_1 dn_flat_2 dn_flat_3
+  let $name = 0
+end
+meas tran up_flat_1 find up_latch_v at=609n
+meas tran up_flat_2 find up_latch_v at=619n
+meas tran up_flat_3 find up_latch_v at=629n
+meas tran dn_flat_1 find dn_latch_v at=609n
+meas tran dn_flat_2 find dn_latch_v at=619n
+meas tran dn_flat_3 find dn_latch_v at=629n
+let flat_up_flip = (up_flat_1 lt -$&half) and (up_flat_2 gt $&half) and (up_flat_3 lt -$&half)
+let flat_dn_flip = (dn_flat_1 gt $&half) and (dn_flat_2 lt -$&half) and (dn_flat_3 gt $&half)
+
 * Check the outputs after each mode change
 * Each sample starts on the wrong side of its check.
 let up_after_flat = -1
@@ -144,7 +167,8 @@ let crossing_errors = (up_after_flat lt $&half) + (dn_after_flat gt $&half) + (u
 print up_rise_ns up_fall_ns dn_rise_ns dn_fall_ns
 print flat_up_rise_ns flat_up_fall_ns flat_dn_rise_ns flat_dn_fall_ns
 print again_up_rise_ns again_up_fall_ns again_dn_rise_ns again_dn_fall_ns
-print missing_delays up_flip dn_flip crossing_errors
+print missing_delays up_flip dn_flip flat_up_flip flat_dn_flip crossing_errors
+print up_recover_ns dn_recover_ns wrong_start_errors
 
 write crossing.raw
 .endc

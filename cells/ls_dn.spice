@@ -2,49 +2,59 @@
 
 .subckt ls_dn in out stk stk_b stk_t stk_tb vss vdd vmid vtop
 
-* Drive both shields
-XI1P drive_neg in vtop vtop sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 5x, drives the coupling capacitor and the shield
-XI1N drive_neg in vmid vmid sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ absorbs the charge the capacitor returns on release
-XI2P drive_pos drive_neg vtop vtop sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ as XI1P
-XI2N drive_pos drive_neg vmid vmid sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XI1N
+* Square the input edge
+* As in the up cell, the feedback inverter keeps the drive edges fast for any
+* input transition.
+XQ1P input_b in vtop vtop sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ overpowers XQ3 by about four
+XQ1N input_b in vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XQ1P
+XQ2P sense input_b vtop vtop sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ closes the loop and drives the first drive inverter
+XQ2N sense input_b vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XQ2P
+XQ3P input_b sense vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, sets the hysteresis
+XQ3N input_b sense vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XQ3P
+
+* Drive both sides
+XI1P drive_neg sense vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in the up cell
+XI1N drive_neg sense vmid vmid sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced edges
+XI2P drive_pos drive_neg vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XI1P
+XI2N drive_pos drive_neg vmid vmid sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XI1N
+
+* Couple each drive to its latch node
+* Drive minus latch node rests at VDD in both states when stacked, as in the
+* up cell.
+XMN latch_neg drive_neg sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, bottom plate on the drive, ratio near 0.94
+XMP latch_pos drive_pos sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matched to XMN
 
 * Shield PMOS, own n-well tied to the source
-XSN shield_neg vmid drive_neg drive_neg sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 3x, its current during the edge trims the coupling shortfall
-XSP shield_pos vmid drive_pos drive_pos sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ matched to XSN
-
-* Couple each shield drain to its source
-* An idle drain rests at 0 V, a domain below its source. The capacitor moves it
-* up with the source edge instead of after it, so the shield, clamp and pull-up
-* never see much more than VDD. The down drain carries more load than the up
-* one, hence the larger capacitor.
-XMN shield_neg drive_neg sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 76 fF, bottom plate on the drive
-XMP shield_pos drive_pos sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ matched to XMN
+XSN shield_neg vmid drive_neg drive_neg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ static path, sets the time to correct a wrong latch at ss
+XSP shield_pos vmid drive_pos drive_pos sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matched to XSN
 
 * Clamps, isolated p-well tied to the latch node
-XCN shield_neg vdd latch_neg latch_neg sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT, discharges a released shield node before the pull-up conducts
-XCP shield_pos vdd latch_pos latch_pos sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XCN
+XCN shield_neg vdd latch_neg latch_neg sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ LVT, so a static correction lifts the latch node well past the latch threshold
+XCP shield_pos vdd latch_pos latch_pos sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to XCN
 
 * Pull-ups from the shield nodes
-XDN vdd shield_neg latch_neg latch_neg sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, turns on after the clamp on a released latch node
-XDP vdd shield_pos latch_pos latch_pos sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XDN
+XDN vdd shield_neg latch_neg latch_neg sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, finishes a static correction
+XDP vdd shield_pos latch_pos latch_pos sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XDN
 
 * Latch
-XLN latch_neg latch_pos vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small and long, must lose to the pull-up in flat mode too
-XLP latch_pos latch_neg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XLN
+XLN latch_neg latch_pos vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, it fights the pulled side, so it is held near the latch PMOS of the up cell
+XLP latch_pos latch_neg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XLN
+XKN latch_neg latch_pos vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XLN
+XKP latch_pos latch_neg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XKN
 
-* Keepers to vdd
-XKN latch_neg latch_pos vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ finishes the rise to vdd once the other side is down
-XKP latch_pos latch_neg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to XKN
+* Flat-mode pull-ups
+* Mirror of the up cell. The restored bypass nodes rest at vdd whenever stacked.
+XFN latch_neg restore_pos vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ beats the long latch NMOS with VDD of drive
+XFP latch_pos restore_neg vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matched to XFN
 
 * Shifter output stage
-* A NAND with stk in place of an inverter holds shift_neg at vdd in flat mode.
-* There the idle mux gate leaves it lightly loaded, and the channel charge of the
-* LVT PMOS would kick it above vdd on every fast edge of the latch. The stack node
-* is held at vdd in flat mode for the same reason.
-XON shift_neg latch_pos output_series vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ late trip on the falling latch node
+* A NAND with stk in place of an inverter holds shift_neg at vdd in flat mode,
+* where the idle mux leaves it lightly loaded and a fast latch edge would kick
+* it above vdd. Its stack node is held at vdd in flat mode too.
+XON shift_neg latch_pos output_series vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, twice the unit
 XOS output_series stk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with XON
-XOP shift_neg latch_pos vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ LVT and wide, trips early on the falling latch node
-XOQ shift_neg stk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ absorbs the kick of XOP in flat mode
+XOP shift_neg latch_pos vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
+XOQ shift_neg stk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the output in flat mode
 XOH output_series stk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
 
 * Bypass gates in the top domain
@@ -90,13 +100,23 @@ XUN out mux_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XUP out mux_neg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
 
 * Wire loads
-Cw_shield_neg shield_neg vss 0.5f
-Cw_shield_pos shield_pos vss 0.5f
-Cw_latch_neg latch_neg vss 0.5f
-Cw_latch_pos latch_pos vss 0.5f
+* The latch nodes carry the top plate of their capacitor as well.
+Cw_input_b input_b vss 0.3f
+Cw_sense sense vss 0.3f
+Cw_drive_neg drive_neg vss 1f
+Cw_drive_pos drive_pos vss 1f
+Cw_shield_neg shield_neg vss 0.3f
+Cw_shield_pos shield_pos vss 0.3f
+Cw_latch_neg latch_neg vss 1.5f
+Cw_latch_pos latch_pos vss 1.5f
 Cw_pass_neg pass_neg vss 0.5f
 Cw_pass_pos pass_pos vss 0.5f
+Cw_clamp_neg clamp_neg vss 0.4f
+Cw_clamp_pos clamp_pos vss 0.4f
+Cw_restore_neg restore_neg vss 0.6f
+Cw_restore_pos restore_pos vss 0.6f
 Cw_shift_neg shift_neg vss 0.5f
+Cw_output_series output_series vss 0.2f
 Cw_mux_neg mux_neg vss 0.5f
 
 .ends ls_dn

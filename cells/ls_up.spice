@@ -2,43 +2,58 @@
 
 .subckt ls_up in out stk stk_b stk_t stk_tb vss vdd vmid vtop
 
-* Drive both shields
-XI1N drive_neg in vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 5x, drives the coupling capacitor and the shield
-XI1P drive_neg in vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ absorbs the charge the capacitor returns on release
-XI2N drive_pos drive_neg vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XI1N
-XI2P drive_pos drive_neg vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ as XI1P
+* Square the input edge
+* The feedback inverter makes the input stage regenerate, so the drive edges
+* stay fast for any input transition. The coupling below protects the shield
+* only while the drive moves faster than the latch can hold its node.
+XQ1N input_b in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overpowers XQ3 by about four
+XQ1P input_b in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XQ1N
+XQ2N sense input_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the loop and drives the first drive inverter
+XQ2P sense input_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XQ2N
+XQ3N input_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, sets the hysteresis
+XQ3P input_b sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XQ3N
+
+* Drive both sides
+XI1N drive_neg sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the coupled latch node halves the capacitor load
+XI1P drive_neg sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XI2N drive_pos drive_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XI1N
+XI2P drive_pos drive_neg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XI1P
+
+* Couple each drive to its latch node
+* Both rest states hold VDD across the capacitor when stacked, so an edge moves
+* no charge through it. It keeps latch node minus drive near VDD through the
+* edge, and every device between them shares that span.
+XMN latch_neg drive_neg sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, bottom plate on the drive, ratio near 0.94
+XMP latch_pos drive_pos sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matched to XMN
 
 * Shield NMOS, isolated p-well tied to the source
-XSN shield_neg vdd drive_neg drive_neg sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ only sinks the latch current once the capacitor has pulled the drain down
-XSP shield_pos vdd drive_pos drive_pos sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to XSN
-
-* Couple each shield drain to its source
-* An idle drain rests at vtop, a domain above its source. The capacitor moves it
-* down with the source edge instead of after it, so the shield, clamp and
-* pull-down never see much more than VDD. Its ratio to the drain node sets the
-* excess.
-XMN shield_neg drive_neg sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 53 fF, bottom plate on the drive
-XMP shield_pos drive_pos sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to XMN
+XSN shield_neg vdd drive_neg drive_neg sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT, turns on early in the falling edge and keeps its drain off the latch node
+XSP shield_pos vdd drive_pos drive_pos sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XSN
 
 * Clamps, hot n-well tied to the latch node
-XCN shield_neg vmid latch_neg latch_neg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT, charges a released shield node before the pull-down conducts
-XCP shield_pos vmid latch_pos latch_pos sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XCN
+XCN shield_neg vmid latch_neg latch_neg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short, the drain must follow the latch node within the edge
+XCP shield_pos vmid latch_pos latch_pos sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XCN
 
 * Pull-downs from the shield nodes
-XDN vmid shield_neg latch_neg latch_neg sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ standard Vt, turns on after the clamp on a released latch node
-XDP vmid shield_pos latch_pos latch_pos sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to XDN
+XDN vmid shield_neg latch_neg latch_neg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the time to correct a wrong latch against the capacitor
+XDP vmid shield_pos latch_pos latch_pos sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XDN
 
 * Latch
-XLN latch_neg latch_pos vtop vtop sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, must lose to the pull-down in flat mode too
-XLP latch_pos latch_neg vtop vtop sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XLN
+XLN latch_neg latch_pos vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, the coupling must overcome it
+XLP latch_pos latch_neg vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XLN
+XKN latch_neg latch_pos vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XLN
+XKP latch_pos latch_neg vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XKN
 
-* Keepers to vmid
-XKN latch_neg latch_pos vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ finishes the fall to vmid once the other side is up
-XKP latch_pos latch_neg vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to XKN
+* Flat-mode pull-downs
+* When flat, the clamp stops a threshold above vmid and the PMOS pull-down
+* loses its drive, so these NMOS finish a static correction. Their gates are the
+* restored bypass nodes, which rest at vmid whenever stacked.
+XFN latch_neg restore_pos vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the latch PMOS with VDD of drive
+XFP latch_pos restore_neg vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to XFN
 
 * Shifter output stage
-XON shift_neg latch_pos vmid vmid sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ LVT and wide, trips low on the rising latch node
-XOP shift_neg latch_pos vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, the falling latch node is fast
+XON shift_neg latch_pos vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the latch
+XOP shift_neg latch_pos vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
 
 * Bypass gates in the bottom domain
 XTAN pass_pos stk_b drive_pos vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ flat-mode path, four pass gates in series
@@ -82,12 +97,21 @@ XUN out mux_neg vmid vmid sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XUP out mux_neg vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
 
 * Wire loads
-Cw_shield_neg shield_neg vss 0.5f
-Cw_shield_pos shield_pos vss 0.5f
-Cw_latch_neg latch_neg vss 0.5f
-Cw_latch_pos latch_pos vss 0.5f
+* The latch nodes carry the top plate of their capacitor as well.
+Cw_input_b input_b vss 0.3f
+Cw_sense sense vss 0.3f
+Cw_drive_neg drive_neg vss 1f
+Cw_drive_pos drive_pos vss 1f
+Cw_shield_neg shield_neg vss 0.3f
+Cw_shield_pos shield_pos vss 0.3f
+Cw_latch_neg latch_neg vss 1.5f
+Cw_latch_pos latch_pos vss 1.5f
 Cw_pass_neg pass_neg vss 0.5f
 Cw_pass_pos pass_pos vss 0.5f
+Cw_clamp_neg clamp_neg vss 0.4f
+Cw_clamp_pos clamp_pos vss 0.4f
+Cw_restore_neg restore_neg vss 0.6f
+Cw_restore_pos restore_pos vss 0.6f
 Cw_shift_neg shift_neg vss 0.5f
 Cw_mux_neg mux_neg vss 0.5f
 
