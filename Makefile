@@ -34,11 +34,19 @@ demo: build
 	signoff sim $(CONFIG) function --corner tt --out build/demo
 	grep readback build/demo/spec/function/tt/post.log
 
-# Crossing cell alone at the three corners of its first attempt
+# Every crossing testbench at every locked corner
+CORNERS := tt ss ff sf fs
+EDGES := 1e-12 3e-10 1e-9 3e-9 1e-8 3e-8 1e-7
 crossing: build
-	signoff sim $(CONFIG) crossing --corner tt
-	signoff sim $(CONFIG) crossing --corner ss
-	signoff sim $(CONFIG) crossing --corner ff
+	for corner in $(CORNERS); do \
+	  for bench in crossing crossing_flat crossing_charge; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --out build/crossing/$$bench-$$corner || exit 1; \
+	  done; \
+	  for edge in $(EDGES); do \
+	    signoff sim $(CONFIG) crossing_edge --corner $$corner --at edge=$$edge --out build/crossing/edge-$$corner-$$edge || exit 1; \
+	  done; \
+	done
+	signoff sim $(CONFIG) crossing_mismatch --corner ss --samples 10 --out build/crossing/mismatch-ss
 
 clean:
 	rm -rf build

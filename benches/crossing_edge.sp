@@ -9,9 +9,11 @@
 .option method=gear
 
 * Drive the rails, stacked throughout
+* vmid stands 10 mV high and vtop - vmid is VDD + 30 mV, the edges of the
+* specification's ranges that give the shields most stress.
 Vdd vdd 0 {vdd}
-Vtop vtop 0 {vtop}
-Vreg regulator 0 {vdd}
+Vtop vtop 0 {vtop+0.04}
+Vreg regulator 0 {vdd+0.01}
 Vripple ripple regulator sin(0 10m 5meg)
 Rreg ripple vmid 100
 XCmid vmid 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -5,8 +5,9 @@
 .option method=gear
 
 * Hold the rails flat
+* vtop stands 30 mV over VDD, the edge of the specification's range.
 Vdd vdd 0 {vdd}
-Vtop vtop 0 {vdd}
+Vtop vtop 0 {vdd+0.03}
 Vreg regulator 0 0
 Vripple ripple regulator sin(0 10m 5meg)
 Rreg ripple vmid 100

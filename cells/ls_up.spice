@@ -26,6 +26,13 @@ XI2P drive_pos drive_neg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 XMN latch_neg drive_neg sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, bottom plate on the drive, ratio near 0.94
 XMP latch_pos drive_pos sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matched to XMN
 
+* Couple each shield drain to its drive
+* Without it the drain reaches the falling latch node only through the clamp,
+* and lags it by about 0.1 V in a fast edge, which the shield carries on top
+* of vtop minus vdd.
+XMHN shield_neg drive_neg sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smallest MIM, about 10 fF
+XMHP shield_pos drive_pos sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ matched to XMHN
+
 * Shield NMOS, isolated p-well tied to the source
 XSN shield_neg vdd drive_neg drive_neg sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT, turns on early in the falling edge and keeps its drain off the latch node
 XSP shield_pos vdd drive_pos drive_pos sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XSN
@@ -35,8 +42,8 @@ XCN shield_neg vmid latch_neg latch_neg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.
 XCP shield_pos vmid latch_pos latch_pos sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XCN
 
 * Pull-downs from the shield nodes
-XDN vmid shield_neg latch_neg latch_neg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the time to correct a wrong latch against the capacitor
-XDP vmid shield_pos latch_pos latch_pos sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XDN
+XDN vmid shield_neg latch_neg latch_neg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, its gate loads the shield drain and its channel takes top-rail charge
+XDP vmid shield_pos latch_pos latch_pos sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XDN
 
 * Latch
 XLN latch_neg latch_pos vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, the coupling must overcome it
