@@ -38,6 +38,19 @@ The crossing testbench now applies the worst rail difference itself in both mode
 
 The top-rail charge per ls_up edge on the review's testbench (which loads the output with a kit inverter and 15 fF to vmid) rose from 74 fC to 78.5 fC at tt. On the charge testbench of attempt 3 this corresponds to about 74 fC against 70.5 fC, slightly above the aim of 70 fC.
 
+## Mismatch
+
+The mismatch testbench starts both latches wrong while stacked, gives one edge each way in each cell, changes to flat in 200 ns and gives one flat edge each way, 280 ns in all. Ten fixed-seed samples at ss took about 4 s of CPU each (`signoff sim` with `--samples 10`, development run on 2026-12-21).
+
+| figure | least | greatest | sigma |
+|---|---|---|---|
+| peak terminal pair after 12 ns (V) | 1.761 | 1.927 | 0.052 |
+| up correction, stacked (ns) | 8.90 | 12.59 | 1.12 |
+| down correction, stacked (ns) | 3.24 | 3.50 | 0.07 |
+| latch and output samples missed | 0 | 0 | |
+
+One sample of ten corrects the up latch in 12.59 ns, past the bound of 12 ns, so that row is missed.
+
 ## Still over the limit or open
 
 | case | best figure | device, pair | moment | testbench |
