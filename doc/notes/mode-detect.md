@@ -32,3 +32,5 @@ While the sending half of a crossing says stacked and its receiving half says fl
 When the receiving half switches to flat, the mux moves to a restored node that its holder kept at vmid, and the output glitches until the bypass has lifted that node. This costs up to 1.65 V of output for about a nanosecond.
 
 Both faults are open. Separate early and late selects for the sending and receiving side of each cell would fix the first, but they change the cell's ports and the macro's wiring. Releasing the restore holders one gate delay before the mux moves would fix the second.
+
+On the whole macro (stress testbench at ss, development run on 2026-12-21) the lower thresholds removed the wrong access after the return to stacked, but row 15, column 3 still reads 1111 where 1010 was written, first at the flat read after the change to flat. The macro takes an access while the up outputs glitch in the change to flat, which matches the mux handover above. The stress figure of that run is 1.979 V, in the row decoder.
