@@ -1,21 +1,42 @@
-# Stale output bits after a return to stacked mode at ss
+# Wrong words after a return to stacked mode
 
 ## Failing case
 
-The stress testbench at ss (1.62 V, -40 C, CI run of 2026-12-20) reads a word in flat mode, holds the clock low while the rails return to stacked, and reads again. Three bits came back wrong, and the contents were intact.
+The stress testbench reads a word in flat mode, holds the clock low while the rails return to stacked (vmid from 0 V to VDD between 950 ns and 1450 ns), and then reads three words. At ss (1.62 V, -40 C) three bits came back wrong, each a 1 where a 0 was stored, and at sf the same reads failed. At tt, ff and fs every word read back.
 
-| read | mode | row, col | seen | expected |
+| read | sampled at | row, col | seen | expected |
 |---|---|---|---|---|
-| 3, sampled after the return to stacked | flat read, held | 0, 0 | 1111 | 1001 |
-| 4, first stacked read | stacked | 15, 3 | 1110 | 1010 |
-| 6, later read of the same word as read 3 | stacked | 0, 0 | 1001 | 1001 |
+| 3, flat read held through the change | 1579 ns | 0, 0 | 1111 | 1001 |
+| 4, first stacked read | 1599 ns | 15, 3 | 1110 | 1010 |
+| 5 | 1619 ns | 7, 2 | 0011 | 0011 |
+| 6, same word as read 3 | 1639 ns | 0, 0 | 1001 | 1001 |
 
-At sf the same two reads after the return to stacked failed, and so did the first flat read after the change to flat (row 15, col 3: 1111 against 1010), six bits in all. That run also started from a false operating point (see the note on the macro's terminal voltage). At tt, ff and fs every word read back.
+The figures below come from the stress testbench at ss on the macro before any change made for this case (development run on 2026-12-21, every node saved). Levels marked "above vmid" are taken against the mid-rail at the same instant.
 
 ## Cause
 
-The held word changed while the clock was stopped, so the output path, not the array, lost it. When the output mux of ls_dn moves from the bypass back to the shifter, the shifter's latch still holds the state it had before the change to flat, and at ss its shields overturn a latch that holds the wrong state only slowly. Bit 2 read 0 from the sense amplifier in reads 3, 4 and 5, was still 1 at the pin 150 ns after the rails had settled (read 4), and was right 20 ns later (read 5) without an edge on its input. This reading of the waveforms is the likely cause and has not been confirmed on the crossing testbench yet.
+The down crossings and the sense amplifier's hold latch are not the cause. The up crossings are. While the rails rise and the clock is stopped, every up crossing still selects its flat bypass, which hands its 0 V or VDD level unchanged to the top-domain output inverter of the cell. Once vmid passes about VDD/2, the bypassed VDD of a low input stands below that inverter's threshold, so the cell's top output goes high. Every up crossing then reads 1, whatever its input, until the top half of the mode detector selects the shifter. The top domain takes this as a write of 1111 to row 15, column 3, and runs it.
+
+1. From 1201 ns (vmid 0.81 V) the top outputs of all 12 up crossings rise above vmid. act_t, wr_t, row_t, col_t and din_t stand 0.5 V above vmid at 1221 ns, 0.8 to 1.0 V above it at 1230 ns and at the full 1.6 V by 1248 ns. Every crossing input is at 0 V throughout. The bottom detector half switches at 1238 ns (vmid 0.95 V) and the top half at 1256.3 ns (vmid 1.00 V).
+2. act_t releases precharge at 1231 ns, and a full access follows: en_d at 1232.7 ns, wle from 1232.9 ns to 1234.1 ns and word line 15 from 1233.4 ns to 1234.7 ns, with column 3 selected. wr_t and din_t stand only 0.8 to 1.1 V above vmid, so the replica treats the access as a read and the write drivers as a write, both in part.
+3. sae rises at 1233.7 ns, before the write drivers have pulled the data lines, and the sense amplifiers read row 15, column 3 as stored (1010). The held word changes from 1001 to 1010 at 1234.3 ns. The write drivers then pull the data lines for din = 1111, and bit 2 of that word flips from 0 to 1 at 1234.6 ns. Bit 0 does not flip, and bits 1 and 3 already held 1. No other cell of the array changed between 940 ns and 1300 ns. sae falls at 1236 ns, when wr_t has climbed far enough to block it.
+   The replica bit line was pulled to vmid during the access, and precharge stays off while act_t is high, so rbl rests at vmid and rdet stays high from 1235 ns on. The unpulled data lines decay to 0.22 V to 0.30 V above vmid.
+4. When the top detector half switches at 1256.3 ns, the shifters take over and act_t and wr_t fall to 0 within 0.4 ns. Precharge restarts at 1256.7 ns. The fall of wr_t raises wr_b while rdet is still high, so sae fires again from 1256.8 ns to 1257.5 ns, with no access under way. The sense amplifiers resolve the data lines while precharge recharges them from vmid + 0.3 V (bit 2: dl 1.10 V and dlb 0.96 V above vmid at 1257.0 ns). Every bit resolves to 1, because dl recharges slightly ahead of dlb in every slice. In bit 2, set rises at 1257.2 ns and dout_t2 goes from vmid to vtop at 1257.4 ns. The held word goes from 1010 to 1111.
+5. ls_dn follows its input within 0.3 ns. Its latch, clamp, restore and mux nodes stay at their rails through the whole change, and dout2 matches dout_t2 at every sample.
+
+Read 3 therefore shows the second spurious sense, and read 4 correctly reads the cell overwritten in step 3. Read 5 overwrites the held bit 2 and read 6 finds row 0 intact, so both pass. The array does not keep its contents through this mode change.
+
+The crossing testbench does not show the fault, because it judges the crossing outputs only after the change, and they are right by then. The damage is done by the top domain acting on the outputs during the 55 ns in which they are wrong.
 
 ## Fix
 
-Not made yet. The shifter's latch must follow a static input at every corner, or be reset to its input while the detector still selects the bypass. The case is kept as the stress testbench's bit_errors figure and stands in signoff/pending until it reads 0 at every corner.
+The cause lies in the up crossings and the mode detector, and neither the sense amplifier nor the column periphery can tell a spurious act_t from a real one, because the array does not see the mode. The top domain must not see an access while the bypass levels are judged against a moving mid-rail. Either of these would do:
+
+- The top detector half selects the shifter before vmid reaches about 0.8 V, and the bypass of act and wr is never selected while the halves disagree.
+- The up crossing of act holds its top output at vmid whenever the two detector halves disagree or the bypassed level is not a full top-domain level.
+
+The replica also fires sense enable when wr falls while the replica bit line is low (step 4), with no access under way, because sense enable is gated by wr and rdet only. In normal operation precharge restores rbl in the clock's low phase, long before wr can change, so this matters only after a spurious access like the one above.
+
+With the column periphery and controller changes described in the top-rail current note, the same sequence gives 4 wrong bits at ss (stress testbench, development run on 2026-12-21). The spurious write then overwrote bits 0 and 2 of row 15, column 3, and the held word again became 1111, so the count moves with the partial levels of that write.
+
+The case stays in the stress testbench's bit_errors figure and in the open items until it reads 0 at every corner.
