@@ -7,6 +7,8 @@
 * The replica word line carries the four discharging cells, the gate load of
 * two more and the array's word-line wire, so it rises a little before a real
 * word line. That head start takes up part of the detector and sae driver delay.
+* The word-line NAND2 takes wr_b where the real one takes the high predecode
+* line, so rwl and rbl stay still during a write.
 Xrpd_pa rpa_b vtop vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the low predecoder NAND3
 Xrpd_pb rpa_b vtop vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrpd_pc rpa_b wle vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -18,19 +20,30 @@ Xrpi_n rpa rpa_b vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 Xrpl_n vtop rpa vtop vmid sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three more word-line NAND2 inputs
 Xrpl_p vtop rpa vtop vtop sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three more word-line NAND2 inputs
 Xrwd_pa rwl_b rpa vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the word-line NAND2
-Xrwd_pb rwl_b vtop vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrwd_pb rwl_b wr_b vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ wr_b in place of the static high-predecode input
 Xrwd_na rwl_b rpa rwd_s vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrwd_nb rwd_s vtop vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrwd_nb rwd_s wr_b vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrwi_p rwl rwl_b vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the word-line inverter
 Xrwi_n rwl rwl_b vmid vmid sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrwl_on vmid rwl vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two access gates on a low cell node
 Xrwl_off vtop rwl vtop vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two access gates on a high cell node
 
 * discharge rbl
-Xon0 rbl vtop rwl vmid vtop bitcell
-Xon1 rbl vtop rwl vmid vtop bitcell
-Xon2 rbl vtop rwl vmid vtop bitcell
-Xon3 rbl vtop rwl vmid vtop bitcell
+* Each discharging cell is a bit cell whose rbl-side node is tied low by its
+* pull-down with the gate on vtop, so it reads 0 from power-up on and needs no
+* refresh. The blb-side access device stays as a gate load on rwl.
+Xon0_pg rbl rwl on0 vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the bit cell's access device
+Xon0_pd on0 vtop vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the bit cell's pull-down
+Xon0_pb vtop rwl vtop vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ blb-side access device on vtop
+Xon1_pg rbl rwl on1 vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xon1_pd on1 vtop vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xon1_pb vtop rwl vtop vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xon2_pg rbl rwl on2 vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xon2_pd on2 vtop vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xon2_pb vtop rwl vtop vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xon3_pg rbl rwl on3 vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xon3_pd on3 vtop vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xon3_pb vtop rwl vtop vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * load rbl like a real bit line
 Xoff4 rbl vtop vmid vmid vtop bitcell
@@ -47,7 +60,7 @@ Xoff14 rbl vtop vmid vmid vtop bitcell
 Xoff15 rbl vtop vmid vmid vtop bitcell
 
 * precharge rbl
-Xpre rbl pch_b vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as in the precharge cell
+Xpre rbl pch_b vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in the precharge cell
 
 * detect the fall of rbl
 Xdet_p rdet rbl vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, trips early in the fall of rbl
@@ -61,33 +74,32 @@ Xsen_pb sae_b wr_b vtop vtop sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.
 Xsen_na sae_b rdet sen_s vmid sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ series pair, fast fall of sae_b
 Xsen_c sen_s vtop sen_s vmid sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack node when wr_b falls with rdet low
 Xsen_nb sen_s wr_b vmid vmid sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-Xsae_p sae sae_b vtop vtop sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four sense amplifiers and the wire across the macro
-Xsae_n sae sae_b vmid vmid sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsae_p sae sae_b vtop vtop sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ four sense amplifiers (5.8 um of gate each) and the wire across the macro
+Xsae_n sae sae_b vmid vmid sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
-* refresh the discharging cells
-* rbl is pulled to vmid during a write, after sae, and on a read that is still
-* open when the write timer ends. This writes 0 into every discharging cell, so
-* cells found holding 1 at power-up are corrected and such a read still ends.
-* The pull-down follows rwl rather than wle, so it still holds rbl while rwl
-* falls, whose edge would otherwise couple rbl 0.2 V below vmid.
+* hold rbl at vmid after sae
+* Once rbl is down, the channel charge of the four access devices would kick
+* it 0.2 V below vmid as rwl falls. The pull-down holds it from sae until a
+* gate after rwl has fallen. sae sits above rwl in the stack, so the stack
+* node is at vmid only while rwl is high.
 Xrf_pe rfr_b rwl vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrf_pw rf_s1 wr vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrf_ps rf_s2 sae rf_s1 vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrf_pt rfr_b wdel rf_s2 vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrf_ne rfr_b rwl rf_s3 vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrf_nw rf_s3 wr vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrf_ns rf_s3 sae vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrf_nt rf_s3 wdel vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrf_ps rfr_b sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrf_ns rfr_b sae rf_s vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrf_ne rf_s rwl vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrfi_p rfr rfr_b vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrfi_n rfr rfr_b vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrf_pull rbl rfr vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ writes the cells through their access devices
+Xrf_pull rbl rfr vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * time the write pulse
 * Short inverters into MOS capacitors set the delay. Long-channel inverters were
 * tried first and their channel charge coupled each input edge 0.3 V past the
-* rails of the next node.
+* rails of the next node. The first stage is a NAND with wr, so the chain
+* stays still on reads.
 Xwt1_p wt1 en_d vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xwt1_n wt1 en_d vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwt1_q wt1 wr vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the chain still on reads
+Xwt1_n wt1 en_d wt_s vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair at twice the unit width
+Xwt1_c wt_s vtop wt_s vmid sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the stack node when wr falls with en_d low
+Xwt1_m wt_s wr vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xwc1_n vmid wt1 vmid vmid sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 12 fF over the upper half of the swing
 Xwc1_p vtop wt1 vtop vtop sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 12 fF over the lower half of the swing
 Xwt2_p wt2 wt1 vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -2,7 +2,7 @@
 .subckt sense_amp dl dlb sae dout vmid vtop
 
 * fire on the rise of sae
-Xtail tail sae vmid vmid sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets the resolve time, about 250 ps at ss
+Xtail tail sae vmid vmid sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the resolve time, about 370 ps from sae to dout at ss
 
 * compare dl and dlb
 Xin_p x1 dl tail vmid sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, about 4 mV of the offset
@@ -10,20 +10,21 @@ Xin_n x2 dlb tail vmid sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 
 * regenerate
 * The threshold mismatch of the latch NMOS reaches the input at a gain of about
-* 1.2, more than that of the input pair, so they get the largest area.
-Xlat_np outn outp x1 vmid sky130_fd_pr__nfet_01v8 w=8 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3.2 um2, about 4 mV of the offset
-Xlat_nn outp outn x2 vmid sky130_fd_pr__nfet_01v8 w=8 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3.2 um2, about 4 mV of the offset
+* 1.2, more than that of the input pair. At 1.6 um2 each they keep the sigma
+* near 6 mV, and their gate charge is still the largest load of outp and outn.
+Xlat_np outn outp x1 vmid sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.6 um2, about 5.7 mV of the offset
+Xlat_nn outp outn x2 vmid sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.6 um2, about 5.7 mV of the offset
 Xlat_pp outn outp vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reaches the input at a gain below 0.1
 Xlat_pn outp outn vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reaches the input at a gain below 0.1
 
 * reset to vtop while sae is low
 * The equalizer shares the charge between the two sides at once. Without it the
 * rising losing side coupled the winning node 0.35 V above vtop through the wide
-* latch NMOS at ff.
-Xrst_op outp sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrst_on outn sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xrst_x1 x1 sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xrst_x2 x2 sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* latch NMOS at ff. x1 and x2 have no reset device of their own. They return
+* through the latch NMOS to a threshold below vtop, which saves their charge
+* from vtop on every read.
+Xrst_op outp sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ has the whole low clock phase
+Xrst_on outn sae vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ has the whole low clock phase
 Xeq_out outp sae outn vtop sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffer the latch nodes

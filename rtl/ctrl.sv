@@ -14,12 +14,18 @@ module ctrl (
     output logic       wr_q
 );
 
-  // Capture address, data and write at the clock edge
+  // Capture address and write at the clock edge
   always_ff @(posedge clk) begin
     row_q <= row;
     col_q <= col;
-    din_q <= din;
     wr_q  <= ce & we;
+  end
+
+  // Capture data on writes and idle cycles
+  // A read keeps the last data, so din_q and its crossing stay still. An idle
+  // cycle still loads it, so that one clock with ce low defines every output.
+  always_ff @(posedge clk) begin
+    if (we || !ce) din_q <= din;
   end
 
 endmodule

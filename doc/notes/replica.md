@@ -8,7 +8,9 @@ With the replica cells on wle, the replica started discharging while the real wo
 
 ## Cells with both sides on the replica bit line
 
-To make the discharge independent of what the cells hold, both access devices of each discharging cell were first tied to rbl. At ss the cells came out of the operating point balanced, with both nodes equal, and the symmetric connection kept them there. rbl never fell and sense enable came 5.7 ns late. Each discharging cell now has its blb side on vtop, as a real read has, and rbl is pulled to vmid during every write and after every sense enable, which writes 0 into the cells on the rbl side. If all four power up holding 1, the first read is still ended by the write timer, which also triggers that refresh (sense enable at 1.4 ns after act at tt and 2.1 ns at ss in that case, with the right data).
+To make the discharge independent of what the cells hold, both access devices of each discharging cell were first tied to rbl. At ss the cells came out of the operating point balanced, with both nodes equal, and the symmetric connection kept them there. rbl never fell and sense enable came 5.7 ns late. The cells were then given their blb side on vtop, and rbl was pulled to vmid during every write and after every sense enable, which wrote 0 into them. A read issued while all four still held 1 was ended by the write timer, which ran on every cycle for that reason.
+
+Each discharging cell is now a bit cell whose rbl-side node is tied low, its pull-down gate on vtop, so it reads 0 from power-up on and needs neither the refresh nor the timer on reads.
 
 ## Fully matched replica word line
 
@@ -20,7 +22,24 @@ The write timer was first a chain of long-channel inverters (L = 0.5 um). The ch
 
 The replica bit line itself went 0.2 V below vmid when rwl fell after a refresh, because four access gates couple the word-line edge onto it. The refresh pull-down now follows rwl instead of wle, so it still holds rbl while rwl falls.
 
+## Current from vtop
+
+The replica took 13.4 uA of the top-rail current at tt, and much of it did nothing for the access. The write timer ran on reads, the replica word line and rbl swung on writes, where sense enable is blocked, and the refresh pulled rbl fully to vmid on writes as well. The following changes remove that work:
+
+| change | reason |
+|---|---|
+| discharging cells tied low | no refresh and no timer needed on reads |
+| replica word-line NAND2 takes wr_b where the real one takes the high predecode line | rwl and rbl stay still on writes |
+| refresh reduced to a hold of rbl from sae until rwl has fallen | keeps rbl from being kicked 0.2 V below vmid as rwl falls |
+| write timer starts from a NAND of en_d and wr | the chain stays still on reads |
+| rbl precharge 0.42 um, as in the precharge cell | lighter pch_b |
+| sae driver 5.6/2.8 um from 8/4 um | the sense amplifiers now load sae with 5.8 um of gate each instead of 9.5 um |
+
+The hold follows rwl, with sae above rwl in its stack, so that its stack node rests at vmid only while rwl is high and never floats there while a gate falls.
+
 ## Result
+
+The figures below are from the column-group testbench with the replica before the changes in the section above.
 
 | figure (schematic, column-group testbench) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|

@@ -17,3 +17,18 @@ With the input pair at 2/0.5 um and the latch at 1/0.3 um, sigma was 22 mV at tt
 ## Slow output path
 
 The hold latch was next a NOR pair behind the buffers, and at ss dout took 600 ps from sae for a read of 0, against 0.4 ns in the access budget. The slow edge was the rise of the latch node through the NOR's series PMOS. The hold latch is now a pair of cross-coupled inverters set and reset by single NMOS pull-downs, one per side, which are twice the width of the keeper PMOS they overpower. With the larger tail, sae to dout is 348 ps (read of 0) and 390 ps (read of 1) at ss.
+
+## Current from vtop
+
+The four amplifiers took 15.1 uA of the top-rail current at tt, about 150 fC each per read, and two thirds of it went through the reset devices. Most of that charge sits on the gates of the latch NMOS, which hang on outp and outn, and on x1 and x2, which the input pair pulls to vmid on every read. A single amplifier was run on its own at tt and ss, with a 200 mV input through the column mux and 20 kohm, sae from a kit buffer and no mismatch, and the charge from vtop over one read was compared for each change:
+
+| amplifier | charge per read at tt (fC) | sae to dout at ss (ps) |
+|---|---|---|
+| latch NMOS 8/0.4 um, x1 and x2 reset, tail 6 um | 190 | 415 to 470 |
+| latch NMOS 4/0.4 um | 152 | 365 to 420 |
+| latch NMOS 4/0.4 um, no reset of x1 and x2 | 143 | 355 to 410 |
+| as above, tail 4 um, reset PMOS 0.42 um | 140 | 370 to 430 |
+
+The last row is the amplifier now used. Without their own reset devices, x1 and x2 return through the latch NMOS to a threshold below vtop, so their swing from vtop is shorter. The smaller latch NMOS raise the offset, and the smaller tail and reset devices take 3.7 um of gate off sae in each amplifier, which lets the sae driver shrink too.
+
+The offset testbench gives a sigma of 6.27 mV for this amplifier at tt over 100 samples (development run on 2026-12-21), against 5.55 mV before and the architecture's budget of 7 mV.

@@ -1,80 +1,88 @@
 # Top-rail current
 
-The current testbench alternates writes and reads at 50 MHz, stacked, at tt, and averages i(vtop) over the ten cycles from 60 ns to 260 ns. It gives 155.0 uA against the specification's limit of 120 uA.
+The current testbench alternates writes and reads at 50 MHz, stacked, at tt, and averages i(vtop) over the ten cycles from 60 ns to 260 ns. The specification's limit is 120 uA.
+
+| macro | mean (uA) | run |
+|---|---|---|
+| first macro | 173.9 | current testbench at tt without device bypass, development run on 2026-12-21 (173.9 in the CI run of 2026-12-20) |
+| column periphery and controller changes below | 154.6 | current testbench at tt without device bypass, development run on 2026-12-21 |
+
+The row stays unmet. The coupling capacitors of ls_up still take about 42 uA.
 
 ## Measurement
 
-Each block was given its own top rail through a 0 V source, in copies of the macro, array and column-group levels, and the same deck and window were run. The crossings also had their mid-rail, vdd and vss split, and the crossing cells, the row decoder, the replica and the sense amplifier were split further inside. The probes sum to i(vtop) exactly, and the probed run gives 155.2 uA, against 155.0 uA without probes. Every figure here is from the schematic with estimated wire loads.
+Each block gets its own top rail through a 0 V source, in copies of the levels and cells made for the measurement, and the same deck and window are run. The row decoder, the replica and the sense amplifier are split further inside. The probes sum to i(vtop) exactly. The probed deck needs `.option gminsteps=20 srcsteps=20` for its operating point, because dynamic gmin stepping fails with the extra sources.
 
-The testbench runs with `.option bypass=1`. With device bypass the decap appears to return 3.2 uA to vtop, although vmid is the same at both ends of the window (1.810 V) and a capacitor can then return no net charge. Without bypass the decap reads 0.00 uA, every other block is unchanged to within 0.01 uA, and the mean is 158.4 uA. The bypassed figure is therefore 3.2 uA low, and you should judge a fix against the run without bypass (about 24 minutes a run against 10 here).
+The probed runs use `.option bypass=1`, because without it a probed run of the first macro had not finished after 40 minutes. The probed run of the changed macro gives 154.54 uA against 154.57 uA from the testbench itself without bypass, and the decap reads 0.03 uA, so device bypass does not bias this breakdown. An earlier revision read 3.2 uA low with bypass, all of it in the decap, so always compare the total with a run without bypass.
 
 ## Breakdown
 
-The table gives the mean over the window and the charge drawn from vtop in an average write and read cycle. The writes are the cycles from 60, 100, 140, 180 and 220 ns. The budget is the one in the StackSRAM architecture, section Power budget.
+Means over the window and charge drawn from vtop in an average write and read cycle, from the probed run of the changed macro at tt (development run on 2026-12-21). The budget is the one in the StackSRAM architecture, section Power budget.
 
 | block | mean (uA) | write cycle (fC) | read cycle (fC) | budget (uA) |
 |---|---|---|---|---|
-| bit-line precharge (16 columns) | 23.2 | 488 | 438 | |
-| data-line precharge (4) | 5.5 | 140 | 81 | |
-| bit cells | 0.5 | 18 | 0 | |
-| bit lines in all | 29.1 | | | 25 |
-| row decoder | 29.7 | 705 | 482 | 15 |
-| sense amplifiers (4) | 15.1 | 5 | 600 | |
-| replica | 13.4 | 209 | 326 | |
-| write drivers (4) | 2.8 | 90 | 23 | |
+| bit-line precharge (16 columns) | 23.0 | 479 | 443 | |
+| data-line precharge (4) | 5.8 | 136 | 95 | |
+| bit cells | 0.4 | 17 | 0 | |
+| bit lines in all | 29.2 | | | 25 |
+| row decoder | 26.6 | 642 | 420 | 15 |
+| sense amplifiers (4) | 13.8 | 13 | 539 | |
+| replica | 14.9 | 282 | 315 | |
+| write drivers (4) | 5.3 | 189 | 21 | |
 | column mux | 0.0 | 0 | 0 | |
-| column periphery in all | 31.3 | | | 15 |
-| ls_up (12) | 64.3 | 1739 | 828 | |
-| ls_dn (4) | 4.0 | 0 | 161 | |
-| crossings in all | 68.3 | | | 40 |
-| mode detector | 0.0 | 5 | -5 | 2 |
-| decap (bypass error) | -3.2 | -72 | -56 | |
-| total | 155.2 | 3329 | 2879 | 120 |
+| column periphery in all | 34.0 | | | 15 |
+| ls_up (12) | 60.8 | 1925 | 508 | |
+| ls_dn (4) | 3.9 | 0 | 157 | |
+| crossings in all | 64.8 | | | 40 |
+| mode detector | 0.0 | 2 | -2 | 2 |
+| decap | 0.0 | -17 | 18 | |
+| total | 154.5 | 3668 | 2513 | 120 |
 
 Inside the blocks:
 
 | block | part | mean (uA) |
 |---|---|---|
-| row decoder | precharge drive (pch_b) | 7.8 |
-| row decoder | wordline enable (wle) | 5.2 |
-| row decoder | wordline drivers | 4.7 |
-| row decoder | enable delay | 4.3 |
+| row decoder | precharge drive (pch_b) | 5.4 |
+| row decoder | wordline enable (wle) | 5.1 |
+| row decoder | wordline drivers | 4.2 |
+| row decoder | enable delay | 4.1 |
 | row decoder | predecoders, address and column-select buffers | 7.7 |
-| replica | sense-enable driver | 3.9 |
-| replica | write-pulse timer, which runs on reads too | 3.0 |
-| replica | replica wordline, precharge, done and refresh | 6.5 |
-| sense amplifiers | reset devices | 9.7 |
-| sense amplifiers | latch, buffers, hold latch and output | 5.4 |
-| ls_up | latch supply, through latch PMOS and clamps | 54.1 |
-| ls_up | output stage and mux | 10.1 |
-| ls_up | charge passed by the shields into the bottom domain | 40.9 |
+| sense amplifiers | reset devices | 7.8 |
+| sense amplifiers | latch, buffers, hold latch and output | 6.0 |
+| replica | write-pulse timer, writes only | 5.1 |
+| replica | sense-enable driver | 3.2 |
+| replica | replica wordline | 3.7 |
+| replica | done latch | 1.5 |
+| replica | precharge, detector and hold of rbl | 1.5 |
 
-The 12 up crossings switch 74 times in the window (act 20, din 20, row 16, wr 10, col 8), and the 4 down crossings 16 times. The crossings draw no static current.
+## Changes
 
-## Cause
+| block | change | effect |
+|---|---|---|
+| controller | din_q loads only on writes and on cycles with ce low | the din crossings switch 16 times in the window instead of 20 |
+| sense amplifier | latch NMOS 4/0.4 um, no reset of x1 and x2, tail 4 um, reset PMOS 0.42 um | 140 fC a read at tt instead of 190 fC, on the amplifier alone |
+| replica | discharging cells tied low, replica word line on reads only, refresh reduced to a hold after sae, write timer on writes only, sae driver 5.6/2.8 um | see the replica note |
+| precharge | PMOS 0.42 um instead of 0.84 um, rbl precharge likewise | pch_b drives 25.6 um of PMOS gate instead of 42.8 um |
 
-The excess comes from the coupling capacitors of ls_up. An idle shield drain rests at vtop with its drive at vdd, so its 53 fF capacitor holds VDD. A pulled drain rests at 0 V with its drive at 0 V, so the capacitor holds nothing. Every edge releases one side, and the released drain is recharged from vtop through its latch PMOS and clamp, by about 53 fF times VDD (95 fC). That charge leaves through the capacitor into the drive inverter and vdd, and through the pulled shield into vss, so it never reaches vmid. The stress cure of "Crossing stress, attempt 2" added the capacitors after the power budget was set, and the budget does not hold them.
+The precharge change does not lower the bit-line charge, which is set by the swing, but lightens pch_b, whose driver sits in the row decoder. The row decoder's pch_b drive reads 5.4 uA against 7.8 uA in the breakdown of an earlier revision.
 
-One ls_up alone, driven through a kit buffer and loaded as in the macro, takes 172 fC from vtop per edge (the macro gives 174 fC). The same cell without its two capacitors takes 52 fC. The capacitors therefore cost 120 fC per edge, or 44 uA over the 74 edges of this pattern. Without them the crossings would take about 24 uA, well inside their 40 uA, and the macro about 114 uA without bypass.
+The access testbench gives 6.14 ns and 313.9 mV at ss, and 5.60 ns and 348.6 mV at sf, against 6.22 ns and 333 mV at ss and 5.67 ns and 699 mV at sf in the CI run (development runs on 2026-12-21). The cause of the 699 mV of the CI run at sf was not examined. With the tied-low cells the sf figure lies close to those of the other corners.
 
-The decoder, the column periphery and the bit lines also exceed their lines, by 35 uA in all, and the budget's 23 uA margin does not cover them. With the crossings at their budgeted 40 uA, these overruns alone would put the mean near 132 uA.
+## Cause of the excess
 
-## Fix
+The excess comes from the coupling capacitors of ls_up. An idle shield drain rests at vtop with its drive at vdd, so its 53 fF capacitor holds VDD. A pulled drain rests at 0 V with its drive at 0 V, so the capacitor holds nothing. Every edge releases one side, and the released drain is recharged from vtop through its latch PMOS and clamp, by about 53 fF times VDD (95 fC). One ls_up alone, driven through a kit buffer and loaded as in the macro, takes 172 fC from vtop per edge, and 52 fC without its two capacitors. The capacitors therefore cost 120 fC per edge, or about 42 uA over the 70 edges that the up crossings now make in the window (act 20, din 16, row 16, wr 10, col 8). Without them the crossings would take about 23 uA and the macro about 112 uA.
 
-No change confined to one cell and free of side effects brings the mean under 120 uA. The capacitors' recharge is the only item large enough, and it is set by the crossing's resting levels, not by a size. The capacitor keeps a constant voltage only if the pulled shield drain rests at vmid instead of 0 V. Parking it there takes a keeper that follows the input, because the static path from the drive through the shield is what corrects a latch in the wrong state after power-up. This is a third attempt at the crossing against the stress rule, and it has to be repeated on the crossing testbench at every corner.
+## What remains
 
-Two quick trials of that idea failed on the crossing testbench at tt, and both dropped the shield NMOS. With the shields simply removed, the cell alone took 45 fC per edge but left the pulled drain undriven, and after the change back to stacked that drain stayed at 0.26 V and the latch no longer flipped. With a vmid keeper on each drain gated by the opposite latch node, the latch flipped on the first stacked edge but not on the next, because the keeper was still on while the released drain was kicked up. The following edge then pushed a latch node to 4.45 V, above vtop.
+| line | now (uA) | budget (uA) | next step |
+|---|---|---|---|
+| crossings | 64.8 | 40 | a crossing without the coupling recharge |
+| row decoder | 26.6 | 15 | its own changes |
+| column periphery | 34.0 | 15 | write pulse |
+| bit lines | 29.2 | 25 | write pulse |
 
-Smaller savings that should leave every other figure as it is:
+The write timer still takes about 195 fC on every write, one MOS-capacitor node per stage, and the 12 half-selected columns discharge for the whole write pulse. The write pulse is 1.11 ns at tt with 727 ps from the cell flip to the end of the word line. Dropping two stages of the timer would save about 65 fC of timer charge and a share of the half-select discharge on every write, but it shortens that margin at every corner, so it waits for a write-margin run at all five corners.
 
-| change | estimated saving (uA) |
-|---|---|
-| controller loads din only on writes (this pattern drives din to 0 on reads) | 3.4 |
-| replica write-pulse timer started only when wr is high | 1.4 |
-| precharge PMOS from 0.84 um to 0.42 um, which lightens pch_b | about 2 |
+## Stress testbench after the changes
 
-These are estimated from the measured shares and were not simulated. Together they are far short of the 38 uA needed, so the current row stays unmet until the crossing changes.
-
-## Figure with the final column cells
-
-The breakdown above was measured on the column cells of an earlier revision. With the sense amplifier and replica that the macro now uses, and without bypass, the CI run of 2026-12-20 gives 173.9 uA at tt. The row stays unmet.
+At ss the worst terminal pair rose from 1.971 V to 1.984 V (stress testbench, development runs on 2026-12-21), at the same device and the same instant, 82.26 ns: the drain-source of the bottom NMOS of the low predecoder NAND3 for pa2 in the row decoder. Its stack nodes float 0.44 V below vmid when the row address changes with wle low, the case of finding D5 in the design review. The changed din activity moves the arrival of the row crossings by a few picoseconds, and with it the coupling into those nodes. No device of the sense amplifier, replica, precharge or write driver is among the worst ten. The fault lies in the row decoder and is fixed at its cause there.
