@@ -37,6 +37,21 @@ The replica took 13.4 uA of the top-rail current at tt, and much of it did nothi
 
 The hold follows rwl, with sae above rwl in its stack, so that its stack node rests at vmid only while rwl is high and never floats there while a gate falls.
 
+## Word-line copy stack node below vmid
+
+With wr_b as the static input of the word-line NAND2 copy, its stack node floated at vmid on every write, and the fall of wr_b coupled it below vmid. The upper NMOS saw 1.950 V drain-source at ff on the stress testbench, against 1.824 V before the change. A MOS capacitor of 1/1 um from the node to vtop, as on the other NAND stacks of the replica, brings it back to 1.823 V. On reads the node is held at vmid by the lower NMOS, so the capacitor does not slow the copy.
+
+On the same runs the stack node of the done latch moved closer to the limit: its NMOS on en_d reaches 1.967 V drain-source at ff at the end of a write, against 1.933 V before the changes. The limit holds, with 13 mV to spare.
+
+| device at ff, worst terminal pair (V) | before | after |
+|---|---|---|
+| word-line NAND2 copy, upper NMOS | 1.824 | 1.823 |
+| done latch, NMOS on en_d | 1.933 | 1.967 |
+| bit-line equalizer | 1.955 | 1.950 |
+| column mux NMOS | 1.948 | 1.939 |
+
+These are from the stress testbench at ff (development runs on 2026-12-21, before and after the changes in this note).
+
 ## Result
 
 The figures below are from the column-group testbench with the replica before the changes in the section above.
