@@ -37,12 +37,6 @@
 .ic v(xmacro.dout_t2)={start_mid} v(xmacro.xarray.xbit2.xsense.dout_b)={start_top}
 .ic v(xmacro.dout_t3)={start_mid} v(xmacro.xarray.xbit3.xsense.dout_b)={start_top}
 
-* Replica cells holding 0 on the replica bit line, as its refresh leaves them
-.ic v(xmacro.xarray.xreplica.xon0.q)={start_mid} v(xmacro.xarray.xreplica.xon0.qb)={start_top}
-.ic v(xmacro.xarray.xreplica.xon1.q)={start_mid} v(xmacro.xarray.xreplica.xon1.qb)={start_top}
-.ic v(xmacro.xarray.xreplica.xon2.q)={start_mid} v(xmacro.xarray.xreplica.xon2.qb)={start_top}
-.ic v(xmacro.xarray.xreplica.xon3.q)={start_mid} v(xmacro.xarray.xreplica.xon3.qb)={start_top}
-
 * Array cells holding 0
 .ic v(xmacro.xarray.xbit0.xcell0_0.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_0.qb)={start_top}
 .ic v(xmacro.xarray.xbit0.xcell0_1.q)={start_mid} v(xmacro.xarray.xbit0.xcell0_1.qb)={start_top}

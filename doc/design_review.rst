@@ -119,3 +119,193 @@ from the runs named in the README's table of results.
        crossings.
      - crossing bench in flat mode at ss, checker at flat = 1 and access_flat
        at every corner in the CI run
+
+Review of the first macro
+-------------------------
+
+The first macro was read as netlists and testbenches, and its crossing cell was
+run alone on new cases. The findings D1 to D8 and their repairs follow. Figures
+are from the schematic with estimated wire loads, from the runs named in the
+last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - ss, flat, ls_up latch started wrong with its input high: it stays wrong
+       for 200 ns and draws 28 uA from vtop, because the PMOS pull-downs and
+       clamps lose their gate drive when vmid is 0 V.
+     - serious
+     - Flat-mode NMOS pull-downs on each latch node, gated by the restored
+       bypass nodes, which rest at vmid whenever stacked (crossing stress
+       attempt 3).
+     - crossing_flat testbench, both latches started wrong in flat mode, rows
+       crossing_flat_wrong_start (met at every corner) and
+       crossing_flat_terminal_v (missed at three corners, see F3 below)
+   * - D2
+     - tt, stacked, a 4 ns edge at the cell input: the ls_dn shield reaches
+       2.135 V, and slower edges 2.27 V (ls_up) and 2.46 V (ls_dn, ss), because
+       the coupling capacitor of attempt 2 moved an idle shield drain only
+       during a fast edge.
+     - serious
+     - The capacitor now couples each drive node to its latch node and holds
+       VDD in both states, and a regenerative input stage squares the drive
+       edge, so the protection does not depend on the input transition. No
+       transition bound is needed.
+     - crossing_edge testbench, rows crossing_edge_terminal_v and
+       crossing_edge_errors, transitions from the kit buffer's own edge to
+       100 ns at every corner with the worst rail difference (at most 1.946 V)
+   * - D3
+     - tt, alternating reads and writes: the coupling capacitors take 120 fC per
+       ls_up edge, 44 uA of 173.9 uA.
+     - serious
+     - The capacitor holds VDD in both rest states, so an edge moves no net
+       charge through it; about 74 fC per ls_up edge against 172 fC.
+     - current testbench, row top_rail_current; crossing_charge testbench
+   * - D4
+     - sf, stress testbench: the operating point puts vmid near 3.1 V at 0 ns.
+     - serious
+     - Every macro testbench starts from initial conditions on every latch
+       (mode detector, crossings, sense-amplifier hold latches, replica and
+       array cells), and its post step fails when a rail at 0 s is more than
+       50 mV off its source.
+     - every macro testbench (stacksram.rails); the stress testbench at sf
+       started with vmid 0.1 mV off its source
+   * - D5
+     - tt, a falling address with wle low: the NAND3 stack nodes float 0.5 V
+       below vmid and the top NMOS sees 2.23 V; kit dlygate4sd3_1 2.13 V,
+       dlclkp_1 2.12 V, and2b_1 and the column-select NAND2 2.06 V.
+     - serious
+     - Keepers to vmid on every stack node of the row decoder's gates, an
+       enable delay of short switches with the long device on the rail side,
+       and a project cell in place of the kit cells of the act path.
+     - stress testbench, row terminal_voltage; the decoder alone stays at
+       1.955 V at tt
+   * - D6
+     - The stress scan skips sky130_fd_pr__special_nfet_01v8 inside dlclkp_1.
+     - serious
+     - The scan reads every thin-oxide MOS model of the kit and fails on a kit
+       device or MOS model it does not know.
+     - unit tests of the scan (special device read, unknown device fails)
+   * - D7
+     - ss and sf, reads after the return to stacked: six bits read 1 where 0
+       was stored.
+     - serious
+     - Cause found in the waveforms of the macro as it stood: while the rails
+       rose with the clock stopped, every up crossing still selected its
+       bypass, whose VDD level fell below the top output inverter's threshold
+       once vmid passed VDD/2, so every up output read 1 and the array took an
+       access that wrote 1111. The mode detector now selects the shifter below
+       VDD/2. The change to flat still corrupts a word at ss (see the mode
+       detector notes), so the row stays open.
+     - stress testbench, row stress_readback; crossing testbench, row
+       crossing_mode_change
+   * - D8
+     - Bypass clamp and restore nodes, decoder stack and predecode nodes carry
+       no wire load.
+     - minor
+     - Estimates added on every internal net of the crossing cells and the
+       row decoder.
+     - crossing and stress testbenches
+
+Review of the crossing cell, attempt 3
+--------------------------------------
+
+The next crossing cell was reviewed before it went into the macro, by a review
+that had only the specification, the architecture and the cell, and that ran
+the cell alone on testbenches of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - An ordinary rising input edge, stacked, 1.80 V, -40 C, vmid 10 mV high
+       and vtop - vmid at VDD + 30 mV: the ls_up shield drain lags the falling
+       latch node by 0.1 V and the shield reaches 2.018 V at ss (1.951 V at tt
+       with nominal rails).
+     - fatal
+     - A 2 by 2 um MIM capacitor from each ls_up shield drain to its drive
+       node (attempt 4). The same case gives 1.928 V at ss.
+     - crossing, crossing_edge and crossing_mismatch testbenches, which apply
+       the worst rail difference themselves; make corners at ss, 1.80 V, -40 C
+   * - F2
+     - A latch forced wrong while stacked and released: vtop against 0 V across
+       shield and clamp until it turns, 3.2 V at tt.
+     - serious
+     - None yet. The correction is left out of the stress figure and printed
+       as recovery_terminal_v. A latch can start wrong while stacked only
+       after a start-up or a disturbed mode change; the start-up testbench
+       reads back in both modes, but no testbench yet shows the latches
+       coming up right when the rails ramp from zero.
+     - crossing testbench, recovery_terminal_v; startup testbench
+   * - F3
+     - A latch started wrong while flat at 1.80 V: the latch swing couples back
+       through the 130 fF capacitor and pushes the drive node 0.23 V past its
+       rail (2.05 V at ff).
+     - serious
+     - Not repaired.
+     - crossing_flat testbench, row crossing_flat_terminal_v (pending)
+   * - F4
+     - A runt input pulse of 220 ps into ls_up gives a partial drive pulse, and
+       a latch node undershoots to 1.989 V across the latch PMOS at tt.
+     - minor
+     - None. Every crossing input comes from a register through a kit buffer,
+       except act, whose pulses last several nanoseconds.
+     - not covered by a testbench
+
+Review of a proposed access hold-off
+------------------------------------
+
+A hold-off of every access for a fixed delay after the top detector half
+switches was proposed as a cure for the word corrupted during a mode change,
+and reviewed before it was built. It was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Change to flat, tt and ss: while the top half is flat and the bottom
+       half still stacked, every up output is forced high, for 20 ns at tt and
+       70 ns at ss, longer than the hold-off, so the access opens with every
+       input at 1.
+     - fatal
+     - Change dropped. The halves must be ordered for each cell's sending and
+       receiving side instead.
+     - crossing testbench, row crossing_mode_change (pending)
+   * - G2
+     - ff, bottom half first: the output mux hands over to a restore node still
+       held at vmid before stk_t has fallen, so the glitch passes the gate.
+     - fatal
+     - Change dropped. The restore holders must release before the mux moves.
+     - as G1
+   * - G3
+     - Clock stopped high: after every top-half switch the hold-off ends and
+       launches a new access partway through the ramp.
+     - serious
+     - Change dropped.
+     - as G1
+   * - G4
+     - Change to flat, tt: the crossings drive about 1.1 mA from vdd into vmid
+       through the bypass holders and clamps while both halves read stacked,
+       which lifts vmid 0.18 V above its source.
+     - minor
+     - Open in the present cell.
+     - stress testbench (vmid is saved)

@@ -7,7 +7,6 @@ UP_CROSSINGS = ["act", "row0", "row1", "row2", "row3", "col0", "col1", "din0", "
 BITS = 4
 COLUMNS = 4
 ROWS = 16
-REPLICA_CELLS = 4
 
 
 def pair(first, first_value, second, second_value):
@@ -15,7 +14,11 @@ def pair(first, first_value, second, second_value):
 
 
 def deck_text():
-    """Return the include file, every latch holding 0 and every crossing input low."""
+    """Return the include file, every latch holding 0 and every crossing input low.
+
+    The replica's discharging cells are tied low and its done latch is cleared
+    while en_d is low, so the replica needs no initial condition.
+    """
     lines = [
         "* Defined starting state of the macro testbenches",
         f"* Written by python3 -m stacksram.initial_state; do not edit by hand.",
@@ -40,10 +43,6 @@ def deck_text():
     lines += ["", "* Sense-amplifier hold latches at 0"]
     for bit in range(BITS):
         lines.append(pair(f"xmacro.dout_t{bit}", "{start_mid}", f"xmacro.xarray.xbit{bit}.xsense.dout_b", "{start_top}"))
-    lines += ["", "* Replica cells holding 0 on the replica bit line, as its refresh leaves them"]
-    for cell in range(REPLICA_CELLS):
-        lines.append(pair(f"xmacro.xarray.xreplica.xon{cell}.q", "{start_mid}",
-                          f"xmacro.xarray.xreplica.xon{cell}.qb", "{start_top}"))
     lines += ["", "* Array cells holding 0"]
     for bit in range(BITS):
         for column in range(COLUMNS):

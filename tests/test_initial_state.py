@@ -13,11 +13,10 @@ def test_committed_file_matches_its_generator():
     assert (ROOT / "benches/initial_state.spice").read_text() == initial_state.deck_text()
 
 
-def test_every_array_and_replica_cell_starts_at_zero():
+def test_every_array_cell_starts_at_zero():
     text = initial_state.deck_text()
     cells = re.findall(r"v\((xmacro\.xarray\.xbit\d\.xcell\d_\d+)\.q\)=\{start_mid\} v\(\1\.qb\)=\{start_top\}", text)
     assert len(set(cells)) == 256
-    assert text.count("xreplica.xon") == 8
 
 
 def test_named_cells_exist_in_the_macro():
