@@ -39,4 +39,6 @@ The replica also fires sense enable when wr falls while the replica bit line is 
 
 With the column periphery and controller changes described in the top-rail current note, the same sequence gives 4 wrong bits at ss (stress testbench, development run on 2026-12-21). The spurious write then overwrote bits 0 and 2 of row 15, column 3, and the held word again became 1111, so the count moves with the partial levels of that write.
 
+The mode detector now selects the shifter before vmid reaches VDD/2 at every corner (see the mode detector notes), and the wrong access after the return to stacked is gone at ss. The change to flat then takes an access of its own at ss: while the top half is flat and the bottom half still stacked, every up output is forced high, and when the top half switches, each output mux hands over to a restored node that was held at vmid. A hold-off of every access for a fixed time after the top half switches was proposed and reviewed, and dropped, because the forced-high window outlasts any such delay (design review, G1 to G3). The repair that remains is an order of the two detector halves for each cell's sending and receiving side, with the restore holders released before the output mux moves.
+
 The case stays in the stress testbench's bit_errors figure and in the open items until it reads 0 at every corner.
