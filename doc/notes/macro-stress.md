@@ -23,3 +23,26 @@ At sf the operating point put vmid near 3.1 V before the first time step, so the
 ## Next attempt
 
 The terminal_voltage row stays unmet with these figures. The decoder's NAND3 stacks need a node capacitance or a shorter stack and slower input edges, and the act limiter needs kit cells whose internal nodes stay within the rails. The rule is never eased.
+
+## Row decoder with held stack nodes
+
+The stress testbench was run again at tt after the row decoder's stack nodes were given keepers and its enable delay was rebuilt (see the row decoder's stress note). The controller and every other block were unchanged. Figures are from development runs on 2026-12-21.
+
+| run | worst (V) | device | pair | moment |
+|---|---|---|---|---|
+| stress, tt, before the change | 2.146 | row_decoder, top NMOS of the low-predecoder NAND3 (xpa2_b) | drain-source | 81.7 ns, read edge |
+| stress, tt, after the change | 2.345 | ls_dn shield (xsn) of all four down crossings | drain-source | 12.3 ns, before the first access |
+| the same run from 20 ns on | 2.130 | controller, kit dlygate4sd3_1 of the act limiter (xdelay3) | drain-gate | 22.0 ns, clock edge |
+
+From 20 ns on, every device over 1.98 V is inside the controller's kit cells: the seven dlygate4sd3_1 stages (up to 2.130 V), the clock gate dlclkp_1 (2.108 V) and the limiter's and2b_1 (2.051 V). The worst row-decoder device is a PMOS of the enable delay at 1.946 V, and the worst down-crossing shield reaches 1.965 V.
+
+The 2.345 V peak is a starting-state fault of the testbench, not of the decoder. The operating point of the changed netlist came out with 52 bit cells and the hold latches of all four sense amplifiers balanced near mid-swing, and vmid at 1.845 V. Each down crossing then sat with its input 0.86 V above vmid until the hold latch resolved at 12.2 ns, which is the slow-input case of the down crossing that the design review already lists. The same fault at sf gave the 3.122 V figure above. Every macro testbench needs a defined starting state before its figure at 0 ns means anything.
+
+The access testbench gave, after the change:
+
+| corner | read access (ns) | bitline differential (mV) | clock to act (ns) | enable margin (ns) |
+|---|---|---|---|---|
+| ff | 3.49 | 263 | 0.35 | 0.49 |
+| ss | 6.61 | 280 | 0.71 | 1.99 |
+
+The new enable delay spreads wider across corners than the old chain. It is 0.07 ns shorter at ff and longer at ss, so read access at ss rose from 6.22 ns to 6.61 ns.

@@ -1,0 +1,41 @@
+# Terminal voltage in the row decoder
+
+The row decoder was run alone, stacked at 1.80 V, with every input driven through a copy of the up crossing's output inverter and 10 fF of wire, the replica connected, and the column blocks replaced by their gate loads. The pattern steps through all 16 rows and 4 columns with a write or read in each cycle. The stress script was applied to the saved raw file. Figures come from development runs on 2026-12-21.
+
+## Floating stack nodes
+
+The first run reached 2.295 V at tt, on the top NMOS of a low-predecoder NAND3.
+
+| gate | peak before (V) | stack node |
+|---|---|---|
+| low predecoder NAND3 | 2.295 | both nodes 0.50 V below vmid |
+| high predecoder NAND2 | 2.105 | 0.30 V below vmid |
+| column-select NAND2 | 2.078 | 0.30 V below vmid |
+| wordline NAND2 | 1.983 | 0.18 V below vmid |
+
+With wle low, the bottom device of a NAND3 is off. When the top address input is also low, the two stack nodes hang on the middle device alone, and a fall of its gate dumps its channel charge into them. The nodes then rest 0.4 V to 0.5 V below vmid for tens of nanoseconds while the output sits at vtop, and the top device sees VDD plus that dip. The static NAND2 gates do the same when both address inputs fall together.
+
+Each stack node now has a 0.42 um keeper NMOS to vmid, gated by the complement of the input above it. The keeper conducts only while that device is off, so it opens no path from the output, and the node can never float below a device that sees the output. The complement is taken one gate earlier where the decoder has it (the crossing output for a buffered address bit), because a keeper that turned on one inverter late left a window in which the node still dipped 0.18 V at ff.
+
+## Enable delay
+
+The six long-channel inverters (0.42 um, L 0.5 um) of the enable delay coupled every input edge 0.15 V to 0.23 V past the rail of their output, up to 2.031 V at tt, because the channel capacitance of a long device is large against its light output node.
+
+Each stage now puts its long devices on the rail side of minimum-length switches, so the output sees only a short device's gate-drain capacitance. The node between the long device and the switch is held at its rail by a keeper gated from the stage output, since both devices turn off together. Four such stages at L 0.8 um replace the six.
+
+## Wire loads
+
+The predecode, wordline-NAND, enable and stack nodes now carry estimated wire loads (0.2 fF on a stack node, 0.3 fF to 0.5 fF on a gate output inside the decoder). The decoder's own estimate on wle and en_d was cut to the wire inside the decoder (3 fF and 1 fF), because the array level already holds their run along the periphery to the replica and the write drivers (10 fF and 3 fF).
+
+## Results
+
+| run | worst decoder device (V) |
+|---|---|
+| decoder alone, tt, before | 2.295 |
+| decoder alone, ff, before | 2.284 |
+| decoder alone, tt, keepers and enable delay at L 0.65 um | 1.955 |
+| whole-macro stress testbench, tt, final cell (L 0.8 um), from 20 ns on | 1.946 |
+
+The final cell was not run alone at ff or fs, and the whole-macro stress testbench has not been run at ff or fs with it.
+
+The replica still carries a copy of the old NAND3 without keepers. The real wordline now rises a little later against the replica's, so the bitline differential at ff fell from 308 mV to 263 mV. The copy should get the same keepers.
