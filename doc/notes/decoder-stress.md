@@ -39,3 +39,7 @@ The predecode, wordline-NAND, enable and stack nodes now carry estimated wire lo
 The final cell was not run alone at ff or fs, and the whole-macro stress testbench has not been run at ff or fs with it.
 
 The replica still carries a copy of the old NAND3 without keepers. The real wordline now rises a little later against the replica's, so the bitline differential at ff fell from 308 mV to 263 mV. The copy should get the same keepers.
+
+## Top-rail current
+
+The current testbench at tt gave 175.2 uA with the final cell, against 173.9 uA in the CI run of 2026-12-20, so the change did not bring the decoder toward its 15 uA line. The decoder's share was not split out again. The enable delay at L 0.8 um has about 30% more gate area than the six stages it replaced, the keepers add junction and gate load, and only the smaller precharge driver and the shorter local wires on wle and en_d take charge away.
