@@ -82,35 +82,9 @@ Cw_din_q1 din_q1 vss 4f
 Cw_din_q0 din_q0 vss 4f
 Cw_wr_q wr_q vss 4f
 
-* Clock gate
-* act rises on the bench clock itself, ahead of the registered outputs.
-xgate clk ce vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
-Cw_gclk gclk vss 2f
-
-* Act limiter delay line
-* Seven dlygate4sd3_1 stages set D near 5 ns at tt. Every stage is ANDed with the
-* gated clock, so the line clears within about 0.7 ns (ss) of the clock falling and a
-* short low phase leaves no stale high in it.
-xline gclk vss vss vdd vdd line sky130_fd_sc_hd__buf_2
-Cw_line line vss 3f
-xdelay1 line vss vss vdd vdd delay1 sky130_fd_sc_hd__dlygate4sd3_1
-xstage1 delay1 line vss vss vdd vdd stage1 sky130_fd_sc_hd__and2_1
-xdelay2 stage1 vss vss vdd vdd delay2 sky130_fd_sc_hd__dlygate4sd3_1
-xstage2 delay2 line vss vss vdd vdd stage2 sky130_fd_sc_hd__and2_1
-xdelay3 stage2 vss vss vdd vdd delay3 sky130_fd_sc_hd__dlygate4sd3_1
-xstage3 delay3 line vss vss vdd vdd stage3 sky130_fd_sc_hd__and2_1
-xdelay4 stage3 vss vss vdd vdd delay4 sky130_fd_sc_hd__dlygate4sd3_1
-xstage4 delay4 line vss vss vdd vdd stage4 sky130_fd_sc_hd__and2_1
-xdelay5 stage4 vss vss vdd vdd delay5 sky130_fd_sc_hd__dlygate4sd3_1
-xstage5 delay5 line vss vss vdd vdd stage5 sky130_fd_sc_hd__and2_1
-xdelay6 stage5 vss vss vdd vdd delay6 sky130_fd_sc_hd__dlygate4sd3_1
-xstage6 delay6 line vss vss vdd vdd stage6 sky130_fd_sc_hd__and2_1
-xdelay7 stage6 vss vss vdd vdd delay7 sky130_fd_sc_hd__dlygate4sd3_1
-xstage7 delay7 line vss vss vdd vdd expired sky130_fd_sc_hd__and2_1
-
-* Act driver
-* act falls with the clock or, with the clock stopped high, once the line expires.
-xlimit expired gclk vss vss vdd vdd act_l sky130_fd_sc_hd__and2b_1
-xo_act act_l vss vss vdd vdd act sky130_fd_sc_hd__buf_2
+* Act
+* act rises on the clock itself, ahead of the registered outputs, and drives its
+* crossing's input and wire directly.
+xact clk ce act vdd vss act_gate
 Cw_act act vss 4f
 .ends

@@ -19,9 +19,22 @@ Each stack node now has a 0.42 um keeper NMOS to vmid, gated by the complement o
 
 ## Enable delay
 
-The six long-channel inverters (0.42 um, L 0.5 um) of the enable delay coupled every input edge 0.15 V to 0.23 V past the rail of their output, up to 2.031 V at tt, because the channel capacitance of a long device is large against its light output node.
+The six long-channel inverters (0.42 um, L 0.5 um) of the first enable delay coupled every input edge 0.15 V to 0.23 V past the rail of their output, up to 2.031 V at tt, because the channel capacitance of a long device is large against its light output node.
 
-Each stage now puts its long devices on the rail side of minimum-length switches, so the output sees only a short device's gate-drain capacitance. The node between the long device and the switch is held at its rail by a keeper gated from the stage output, since both devices turn off together. Four such stages at L 0.8 um replace the six.
+Four stages that put L 0.8 um devices on the rail side of minimum-length switches, with a keeper on each inner node, removed that excess. They spread too widely across corners, though. The series switch and the long device together slow down at ss 2.4 times as much as at ff, while the crossings and the rest of the access path slow down about 1.8 times. The whole-macro access testbench then gave an enable margin of 0.49 ns at ff, against 0.57 ns before, and a read access of 6.61 ns at ss, against 6.22 ns.
+
+The enable delay is now twelve plain inverters at L 0.35 um (0.42 um wide). At that length the chain spreads like the crossings, and the coupling of an input edge past the output rail stays under about 0.18 V. The act gate of the controller also raises act 0.17 ns sooner at ff than the kit cells did, so the chain had to grow at ff by that much as well as by the 0.08 ns of margin that was lost.
+
+| enable delay | act to en_d, ff (ns) | act to en_d, ss (ns) | ss over ff | gate area (um2) | worst delay device (V) |
+|---|---|---|---|---|---|
+| six inverters, L 0.5 um (first macro) | 1.040 | 1.850 | 1.78 | 2.5 | 2.031 at tt |
+| four rail-side stages, L 0.8 um | 0.947 | 2.246 | 2.37 | 3.7 | 1.946 at tt, whole macro |
+| six rail-side stages, L 0.35 um, 0.84 um switches | 0.904 | 1.961 | 2.17 | | not run |
+| eight inverters, L 0.35 um, each loaded by a 1 um MIM capacitor | 1.240 | 2.909 | 2.35 | 2.4 | 1.904 at ff |
+| ten inverters, L 0.35 um | | | | 2.9 | 1.975 at tt |
+| twelve inverters, L 0.35 um (final) | 1.220 | 2.223 | 1.82 | 3.5 | 1.957 at ff |
+
+Delays are from the decoder alone (act driven through a copy of the crossing's output stage, six cycles) and the worst device from the same testbench over its 23-cycle pattern (development runs on 2026-12-21). The MIM-loaded chain had the least overshoot but spread worst, because the capacitor is at its high corner at ss and its low corner at ff. The final chain leaves only about 20 mV of the 1.98 V rule at tt, so it is the first place to look if the decoder's peak rises.
 
 ## Wire loads
 
