@@ -47,9 +47,11 @@ The predecode, wordline-NAND, enable and stack nodes now carry estimated wire lo
 | decoder alone, tt, before | 2.295 |
 | decoder alone, ff, before | 2.284 |
 | decoder alone, tt, keepers and enable delay at L 0.65 um | 1.955 |
-| whole-macro stress testbench, tt, final cell (L 0.8 um), from 20 ns on | 1.946 |
+| whole-macro stress testbench, tt, rail-side enable delay (L 0.8 um), from 20 ns on | 1.946 |
+| decoder alone, ff, twelve-inverter enable delay | 1.957 |
+| whole-macro stress testbench, tt, twelve-inverter enable delay, from 20 ns on | 1.968 |
 
-The final cell was not run alone at ff or fs, and the whole-macro stress testbench has not been run at ff or fs with it.
+The twelve-inverter enable delay was not run alone at tt, fs or ss, and the whole-macro stress testbench has not been run at ff, fs or ss with it.
 
 The replica still carries a copy of the old NAND3 without keepers. The real wordline now rises a little later against the replica's, so the bitline differential at ff fell from 308 mV to 263 mV. The copy should get the same keepers.
 

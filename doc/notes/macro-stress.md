@@ -46,3 +46,41 @@ The access testbench gave, after the change:
 | ss | 6.61 | 280 | 0.71 | 1.99 |
 
 The new enable delay spreads wider across corners than the old chain. It is 0.07 ns shorter at ff and longer at ss, so read access at ss rose from 6.22 ns to 6.61 ns.
+
+## Act gate in place of the kit cells
+
+The stress testbench was run again at tt with the act gate in the controller and the enable delay of twelve L 0.35 um inverters in the row decoder (development run on 2026-12-21). Every word read back right. Over the whole run the worst pair is again in the down crossings before the first access, and from 20 ns on every device stays under 1.98 V.
+
+| window | worst (V) | device | pair | moment |
+|---|---|---|---|---|
+| whole run | 2.280 | ls_dn shield (xsn) of all four down crossings | drain-source | 11.2 ns, before the first access |
+| whole run, next | 2.088 | ls_dn clamp (xcn) and pull-down (xdn) of all four down crossings | drain-gate | 11.7 ns |
+| from 20 ns on | 1.968 | row_decoder, PMOS of the second enable-delay inverter (xdl2) | drain-source | 1581 ns, read edge |
+
+The peaks before 20 ns come from the starting state. The operating point leaves latches balanced near mid-swing, and each down crossing sits with a slow input until its sense amplifier's hold latch resolves. These figures therefore mean nothing about the circuit in use, and the peaks are judged from about 20 ns on.
+
+From 20 ns on, the worst device of each group is:
+
+| group | worst (V) |
+|---|---|
+| row decoder enable delay | 1.968 |
+| ls_dn (down crossings) | 1.953 |
+| kit inv_2 on dout (testbench load) | 1.937 |
+| ls_up (up crossings), act crossing | 1.898 |
+| act gate | 1.893 |
+| ls_up, address and data crossings | 1.877 |
+| mode detector | 1.874 |
+| kit clkbuf_4 and buf_2 pin drivers (testbench) | 1.865 |
+| kit buf_4 pin buffers on dout | 1.860 |
+
+The kit delay cells, clock gate and and2b_1 are gone, and with them every peak that the controller held. The enable delay now leaves only 12 mV of the rule at tt, against 34 mV for the rail-side stages it replaced, and no macro run has been made at ff, fs or ss with it.
+
+The access testbench gave, with the same netlist:
+
+| corner | read access (ns) | bitline differential (mV) | clock to act (ns) | enable margin (ns) |
+|---|---|---|---|---|
+| ff | 3.59 | 265 | 0.18 | 0.59 |
+| fs | 4.20 | 241 | 0.22 | 0.76 |
+| ss | 6.17 | 281 | 0.31 | 1.55 |
+
+The enable margin at ff is back above the 0.57 ns of the first macro, and read access at ss is 6.17 ns against 6.61 ns with the rail-side enable delay and 6.22 ns in the CI run of 2026-12-20. The bitline differential at fs is 241 mV against 283 mV in that CI run, because the replica still carries a copy of the old NAND3 (see the row decoder's stress note).
