@@ -58,3 +58,5 @@ The replica still carries a copy of the old NAND3 without keepers. The real word
 ## Top-rail current
 
 The current testbench at tt gave 175.2 uA with the final cell, against 173.9 uA in the CI run of 2026-12-20, so the change did not bring the decoder toward its 15 uA line. The decoder's share was not split out again. The enable delay at L 0.8 um has about 30% more gate area than the six stages it replaced, the keepers add junction and gate load, and only the smaller precharge driver and the shorter local wires on wle and en_d take charge away.
+
+With the twelve-inverter enable delay and the act gate, the current testbench at tt gave 176.2 uA and read back without error (development run on 2026-12-21). The chain has 3.5 um2 of gate, a little less than the 3.7 um2 of the rail-side stages, but the decoder's share was not split out, so the 1 uA rise is not assigned to a block. The precharge driver was left at 2 um and 4 um, and a smaller one was not tried.
