@@ -7,13 +7,15 @@ import sys
 from stacksram.rawfile import read_raw
 
 LIMIT_V = 0.05
+FIRST_POINT_S = 1e-10
 
 
 def start_offsets(vectors, pairs):
     """Return [(rail, source, rail volts, source volts)] at the first time point."""
     if "time" not in vectors:
         raise KeyError("the raw file has no time vector")
-    if vectors["time"][0] != 0.0:
+    # A transient under uic writes its first point one small step after 0 s
+    if not 0.0 <= vectors["time"][0] <= FIRST_POINT_S:
         raise ValueError(f"the run starts at {vectors['time'][0]} s, not at 0 s")
     rows = []
     for rail, source in pairs:
@@ -42,13 +44,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # Compare each rail with its source at 0 s
-    rows = start_offsets(read_raw(os.path.join(args.folder, args.raw)), args.pairs)
+    vectors = read_raw(os.path.join(args.folder, args.raw))
+    rows = start_offsets(vectors, args.pairs)
+    vectors_start = float(vectors["time"][0])
     failed = 0
     for rail, source, rail_v, source_v in rows:
         offset = rail_v - source_v
         verdict = "ok" if abs(offset) <= LIMIT_V else "off"
         failed += verdict == "off"
-        print(f"rails: {rail} at 0 s is {rail_v:.4f} V, {source} {source_v:.4f} V, "
+        print(f"rails: {rail} at {vectors_start:.3g} s is {rail_v:.4f} V, {source} {source_v:.4f} V, "
               f"{offset * 1e3:+.1f} mV, {verdict}")
     if failed:
         print(f"rails: {failed} rail(s) start more than {LIMIT_V * 1e3:.0f} mV off their source, "

@@ -14,7 +14,7 @@ def write_case(tmp_path, vmid, vreg=1.8, start=0.0):
 def test_rail_on_its_source_passes(tmp_path, capsys):
     write_case(tmp_path, 1.83)
     assert rails.main(["run.raw", "vmid=vreg", "--folder", str(tmp_path)]) == 0
-    assert "+30.0 mV, ok" in capsys.readouterr().out
+    assert "vmid at 0 s is 1.8300 V" in capsys.readouterr().out
 
 
 def test_rail_off_its_source_fails_either_way(tmp_path, capsys):
@@ -40,9 +40,16 @@ def test_missing_node_or_file_fails(tmp_path):
 
 
 def test_run_not_starting_at_zero_fails(tmp_path):
-    write_case(tmp_path, 1.8, start=1e-12)
+    write_case(tmp_path, 1.8, start=0.5e-9)
     with pytest.raises(ValueError):
         rails.main(["run.raw", "vmid=vreg", "--folder", str(tmp_path)])
+
+
+def test_first_point_of_a_uic_run_counts(tmp_path, capsys):
+    # ngspice writes the first point of a transient under uic 10 ps after 0 s
+    write_case(tmp_path, 1.83, start=1e-11)
+    assert rails.main(["run.raw", "vmid=vreg", "--folder", str(tmp_path)]) == 0
+    assert "vmid at 1e-11 s is 1.8300 V" in capsys.readouterr().out
 
 
 def test_garbled_pair_fails(tmp_path):
