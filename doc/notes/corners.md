@@ -1,0 +1,34 @@
+# Corner crossings
+
+The sign-off corners hold supply, temperature and the passives together (ss at 1.62 V and -40 C with high resistors and capacitors, ff at 1.80 V and 85 C with low ones). The specification's ranges also allow their crossings, so the shortest testbench of each block was run once at them with `make corners`. The corners are defined in benches/corners.toml, outside signoff/, so that CI does not run them.
+
+| corner | process | VDD (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| ss | ss | 1.62 | -40 | high (the sign-off corner, slow and cold) |
+| ff_low_hot | ff | 1.62 | 85 | low |
+| ss_rc_low | ss | 1.62 | -40 | low |
+| ff_rc_high | ff | 1.80 | 85 | high |
+| ss_high_cold | ss | 1.80 | -40 | high |
+
+The last corner is not one of the three crossings the specification names. It was added because the shields of the up crossing come closest to the stress limit there.
+
+## Results
+
+Development run of `make corners` on 2026-12-21 at the commit that first read the rail check's first point under uic. The two smaller cuts for the top-rail current made after it (ls_up output inverter and precharge driver) are not in this run. Figures are from the schematic with estimated wire loads.
+
+| row | ss | ff_low_hot | ss_rc_low | ff_rc_high | ss_high_cold | limit |
+|---|---|---|---|---|---|---|
+| read_access (ns) | 5.64 | 3.74 | 5.66 | 3.11 | 4.22 | at most 8 |
+| bitline_differential (mV) | 260 | 215 | 259 | 235 | 280 | at least 120 |
+| flat_access (ns), stretch | 7.02 | 4.30 | 6.99 | 3.53 | 5.09 | at most 4 |
+| sense_offset_sigma (mV), 100 samples | 5.43 | 5.93 | 5.43 | 6.04 | 5.84 | at most 10 |
+| startup, bit errors, stacked and flat | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| crossing_terminal_v (V) | 1.811 | 1.755 | 1.804 | 1.931 | 1.938 | at most 1.98 |
+| crossing_edge_terminal_v (V), worst edge | 1.95 | 1.90 | 1.95 | 1.95 | 1.964 | at most 1.98 |
+| crossing_flat_terminal_v (V) | 1.791 | 1.831 | 1.788 | 2.058 | 2.012 | at most 1.98 |
+| crossing_mode_change, outputs off their level | 2 | 4 | 2 | 3 | 2 | 0 |
+| crossing flips, outputs, wrong starts, edge errors | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Every block keeps working at every crossing. The two crossing rows that miss here miss at the sign-off corners too and stand in signoff/pending: the correction of a latch started wrong in flat mode kicks the ls_up drive past its rail at 1.80 V (2.058 V at ff_rc_high, the design review's F3), and the outputs leave their level while the two detector halves disagree in a mode change (the mode detector notes). No new own row was needed. The flat access stretch row misses at the slow corners as it does in CI.
+
+The ripple, checkerboard, function, stress and current testbenches were not run at these corners. Each takes 5 to 25 minutes of CPU a corner on the whole macro.
