@@ -24,7 +24,7 @@ Development run of `make corners` on 2026-12-21 at the commit that first read th
 | sense_offset_sigma (mV), 100 samples | 5.43 | 5.93 | 5.43 | 6.04 | 5.84 | at most 10 |
 | startup, bit errors, stacked and flat | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
 | crossing_terminal_v (V) | 1.811 | 1.755 | 1.804 | 1.931 | 1.938 | at most 1.98 |
-| crossing_edge_terminal_v (V), worst edge | 1.95 | 1.90 | 1.95 | 1.95 | 1.964 | at most 1.98 |
+| crossing_edge_terminal_v (V), worst edge | 1.793 | 1.759 | 1.800 | 1.923 | 1.964 | at most 1.98 |
 | crossing_flat_terminal_v (V) | 1.791 | 1.831 | 1.788 | 2.058 | 2.012 | at most 1.98 |
 | crossing_mode_change, outputs off their level | 2 | 4 | 2 | 3 | 2 | 0 |
 | crossing flips, outputs, wrong starts, edge errors | 0 | 0 | 0 | 0 | 0 | 0 |
