@@ -100,8 +100,8 @@ XMBN mux_neg stk_tb restore_neg vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.
 XMBP mux_neg stk_t restore_neg vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flat path
 
 * Output inverter
-XUN out mux_neg vmid vmid sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 fF of wire plus a kit inverter
-XUP out mux_neg vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XUN out mux_neg vmid vmid sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 10 fF of wire and one decoder input, sized for top-rail charge
+XUP out mux_neg vtop vtop sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ balanced edges
 
 * Wire loads
 * The latch nodes carry the top plate of their capacitor as well.

@@ -52,8 +52,8 @@ XMN y a vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1
 * Precharge drive
 * pch_b loads 16 bit-line and 4 data-line precharge cells, the replica and about
 * 60 um of wire, about 70 fF. It has the whole enable delay to rise.
-Xact_b act act_b vmid vtop rd_inv wn=0.84 wp=1.68
-Xpch act_b pch_b vmid vtop rd_inv wn=2 wp=4
+Xact_b act act_b vmid vtop rd_inv wn=0.55 wp=1.1
+Xpch act_b pch_b vmid vtop rd_inv wn=1.26 wp=2.52
 Cw_act_b act_b vmid 1f
 
 * Enable delay

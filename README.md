@@ -10,7 +10,7 @@ The macro is delivered as hand-written ngspice subcircuits (cells/ and levels/),
  pins, 0..VDD                     bottom domain | top domain, vmid..vtop
  clk ce we row col din --> ctrl --> ls_up x12 ----> row_decoder --> 16 wordlines
         (d_cosim registers,                         precharge, col_mux, write_driver
-         kit clock gate for act)                    (4 bits x 4 columns x 16 rows)
+         project act gate)                          (4 bits x 4 columns x 16 rows)
                                                     replica --> sense_amp x4
  dout <-- kit pin buffers <------------ ls_dn x4 <----------------------+
           mode_detect (senses vmid and vdd) --> stk, stk_b, stk_t, stk_tb --> every crossing
@@ -28,7 +28,7 @@ The macro is delivered as hand-written ngspice subcircuits (cells/ and levels/),
 | vss, vdd | supply | bottom | 0 V and VDD (1.62 V to 1.80 V) |
 | vmid, vtop | supply | top | VDD and 2 VDD stacked, 0 V and VDD flat |
 
-A cycle works as follows. The controller registers row, col, din and wr at the rising clock edge, and a kit clock gate raises act on the same edge. Precharge is released as act arrives in the top domain, and the wordline, write-driver and replica enables follow after an enable delay that outlasts the slowest static crossing. A read ends its wordline pulse when the replica bitline fires the sense amplifiers, and a write after a fixed top-domain delay. act falls with the clock, or a fixed time after it rose if the clock stops high, and precharge returns.
+A cycle works as follows. The controller registers row, col and wr at the rising clock edge, and din on writes and idle cycles only, so that a read leaves the data crossings still. The act gate, a project cell in the bottom domain, latches ce while the clock is low and raises act on the same edge. Precharge is released as act arrives in the top domain, and the wordline, write-driver and replica enables follow after an enable delay that outlasts the slowest static crossing. A read ends its wordline pulse when the replica bitline fires the sense amplifiers, and a write after a fixed top-domain delay. act falls with the clock, or after the act gate's own delay (4.7 ns at ff to 10 ns at ss) if the clock stops high, and precharge returns.
 
 ## Results
 

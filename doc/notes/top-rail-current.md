@@ -86,3 +86,15 @@ The write timer still takes about 195 fC on every write, one MOS-capacitor node 
 ## Stress testbench after the changes
 
 At ss the worst terminal pair rose from 1.971 V to 1.984 V (stress testbench, development runs on 2026-12-21), at the same device and the same instant, 82.26 ns: the drain-source of the bottom NMOS of the low predecoder NAND3 for pa2 in the row decoder. Its stack nodes float 0.44 V below vmid when the row address changes with wle low, the case of finding D5 in the design review. The changed din activity moves the arrival of the row crossings by a few picoseconds, and with it the coupling into those nodes. No device of the sense amplifier, replica, precharge or write driver is among the worst ten. The fault lies in the row decoder and is fixed at its cause there.
+
+## With the crossing cell of attempt 4
+
+The crossing of stress attempt 3 and 4 couples each drive node to its latch node, and both rest states hold VDD across that capacitor, so an edge no longer recharges a shield drain from vtop. It takes about 74 fC from vtop per ls_up edge on the crossing charge testbench, against 172 fC. With it, the row decoder's stack keepers and enable delay, the project act gate, and the column cuts above, the current testbench gave 120.83 uA at tt. Three small cuts then brought it under the limit:
+
+| change | reason |
+|---|---|
+| ls_up output inverter 0.65/1.3 um instead of 1/2 um | it drives 10 fF of wire and one decoder input |
+| precharge driver 1.26/2.52 um instead of 2/4 um | pch_b now carries 25.6 um of PMOS gate instead of 42.8 um |
+| act_b inverter 0.55/1.1 um instead of 0.84/1.68 um | it drives only the smaller precharge driver |
+
+The current testbench then gives 119.64 uA at tt, with every word read back (development run on 2026-12-21). The row is met with 0.36 uA to spare, so any change that adds switched capacitance in the top domain must be judged against it. The access testbench gives 5.65 ns at ss and an enable margin of 0.573 ns at ff after these cuts.
