@@ -166,8 +166,12 @@ last column.
        ls_up edge, 44 uA of 173.9 uA.
      - serious
      - The capacitor holds VDD in both rest states, so an edge moves no net
-       charge through it; about 74 fC per ls_up edge against 172 fC.
-     - current testbench, row top_rail_current; crossing_charge testbench
+       charge through it; about 74 fC per ls_up edge against 172 fC. The
+       column periphery, the controller's data register, the ls_up output
+       inverter and the precharge drive were cut as well (top-rail current
+       note).
+     - current testbench, row top_rail_current (119.64 uA at tt);
+       crossing_charge testbench
    * - D4
      - sf, stress testbench: the operating point puts vmid near 3.1 V at 0 ns.
      - serious
@@ -186,7 +190,7 @@ last column.
        enable delay of short switches with the long device on the rail side,
        and a project cell in place of the kit cells of the act path.
      - stress testbench, row terminal_voltage; the decoder alone stays at
-       1.955 V at tt
+       1.955 V at tt and the controller alone at 1.893 V
    * - D6
      - The stress scan skips sky130_fd_pr__special_nfet_01v8 inside dlclkp_1.
      - serious
