@@ -8,8 +8,10 @@
 .param start_mid = {vdd * (1 - start_flat)}
 .param start_top = {vtop - start_flat * (vtop - vdd)}
 
-* Mode detector
+* Mode detector and its selects, which every crossing loads
 .ic v(xmacro.xmode.flat)={vdd * start_flat} v(xmacro.xmode.stacked)={start_top * (1 - start_flat)}
+.ic v(xmacro.stk)={vdd * (1 - start_flat)} v(xmacro.stk_b)={vdd * start_flat}
+.ic v(xmacro.stk_t)={start_top * (1 - start_flat)} v(xmacro.stk_tb)={vdd}
 
 * Up crossings, every input low
 .ic v(xmacro.xup_act.latch_neg)={start_top} v(xmacro.xup_act.latch_pos)={start_mid}

@@ -142,6 +142,7 @@ Xdn_ne done_b en_d dn_s3 vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 Xdn_ns dn_s3 sae vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdn_nw dn_s3 wtrig vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdn_nd dn_s3 done vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdn_c3 dn_s3 vtop dn_s3 vmid sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, the node swings every cycle; halves the dip that the falling en_d, done and wtrig couple in while en_d is low
 Xdone_p done done_b vtop vtop sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the row decoder's wle gate
 Xdone_n done done_b vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

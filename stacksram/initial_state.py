@@ -30,8 +30,10 @@ def deck_text():
         ".param start_mid = {vdd * (1 - start_flat)}",
         ".param start_top = {vtop - start_flat * (vtop - vdd)}",
         "",
-        "* Mode detector",
+        "* Mode detector and its selects, which every crossing loads",
         pair("xmacro.xmode.flat", "{vdd * start_flat}", "xmacro.xmode.stacked", "{start_top * (1 - start_flat)}"),
+        pair("xmacro.stk", "{vdd * (1 - start_flat)}", "xmacro.stk_b", "{vdd * start_flat}"),
+        pair("xmacro.stk_t", "{start_top * (1 - start_flat)}", "xmacro.stk_tb", "{vdd}"),
         "",
         "* Up crossings, every input low",
     ]
