@@ -8,6 +8,14 @@
 .param start_mid = {vdd * (1 - start_flat)}
 .param start_top = {vtop - start_flat * (vtop - vdd)}
 
+* Mid-rail
+* The mid-rail is held at its source during the operating point. The latch
+* levels above are given against it, and at sf the solution otherwise slid to
+* vmid near 2.5 V with every latch level off its own domain. The rail check
+* of each testbench then judges the rails over the first nanoseconds, after
+* the hold is released.
+.ic v(vmid)={start_mid}
+
 * Mode detector and its selects, which every crossing loads
 .ic v(xmacro.xmode.flat)={vdd * start_flat} v(xmacro.xmode.stacked)={start_top * (1 - start_flat)}
 .ic v(xmacro.stk)={vdd * (1 - start_flat)} v(xmacro.stk_b)={vdd * start_flat}
