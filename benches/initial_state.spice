@@ -22,24 +22,72 @@
 .ic v(xmacro.stk_t)={start_top * (1 - start_flat)} v(xmacro.stk_tb)={vdd}
 
 * Up crossings, every input low
+.ic v(xmacro.xup_act.input_b)={vdd} v(xmacro.xup_act.sense)=0
+.ic v(xmacro.xup_act.drive_neg)={vdd} v(xmacro.xup_act.drive_pos)=0
 .ic v(xmacro.xup_act.latch_neg)={start_top} v(xmacro.xup_act.latch_pos)={start_mid}
+.ic v(xmacro.xup_act.shift_neg)={start_top} v(xmacro.xup_act.mux_neg)={start_top}
+.ic v(xmacro.xup_row0.input_b)={vdd} v(xmacro.xup_row0.sense)=0
+.ic v(xmacro.xup_row0.drive_neg)={vdd} v(xmacro.xup_row0.drive_pos)=0
 .ic v(xmacro.xup_row0.latch_neg)={start_top} v(xmacro.xup_row0.latch_pos)={start_mid}
+.ic v(xmacro.xup_row0.shift_neg)={start_top} v(xmacro.xup_row0.mux_neg)={start_top}
+.ic v(xmacro.xup_row1.input_b)={vdd} v(xmacro.xup_row1.sense)=0
+.ic v(xmacro.xup_row1.drive_neg)={vdd} v(xmacro.xup_row1.drive_pos)=0
 .ic v(xmacro.xup_row1.latch_neg)={start_top} v(xmacro.xup_row1.latch_pos)={start_mid}
+.ic v(xmacro.xup_row1.shift_neg)={start_top} v(xmacro.xup_row1.mux_neg)={start_top}
+.ic v(xmacro.xup_row2.input_b)={vdd} v(xmacro.xup_row2.sense)=0
+.ic v(xmacro.xup_row2.drive_neg)={vdd} v(xmacro.xup_row2.drive_pos)=0
 .ic v(xmacro.xup_row2.latch_neg)={start_top} v(xmacro.xup_row2.latch_pos)={start_mid}
+.ic v(xmacro.xup_row2.shift_neg)={start_top} v(xmacro.xup_row2.mux_neg)={start_top}
+.ic v(xmacro.xup_row3.input_b)={vdd} v(xmacro.xup_row3.sense)=0
+.ic v(xmacro.xup_row3.drive_neg)={vdd} v(xmacro.xup_row3.drive_pos)=0
 .ic v(xmacro.xup_row3.latch_neg)={start_top} v(xmacro.xup_row3.latch_pos)={start_mid}
+.ic v(xmacro.xup_row3.shift_neg)={start_top} v(xmacro.xup_row3.mux_neg)={start_top}
+.ic v(xmacro.xup_col0.input_b)={vdd} v(xmacro.xup_col0.sense)=0
+.ic v(xmacro.xup_col0.drive_neg)={vdd} v(xmacro.xup_col0.drive_pos)=0
 .ic v(xmacro.xup_col0.latch_neg)={start_top} v(xmacro.xup_col0.latch_pos)={start_mid}
+.ic v(xmacro.xup_col0.shift_neg)={start_top} v(xmacro.xup_col0.mux_neg)={start_top}
+.ic v(xmacro.xup_col1.input_b)={vdd} v(xmacro.xup_col1.sense)=0
+.ic v(xmacro.xup_col1.drive_neg)={vdd} v(xmacro.xup_col1.drive_pos)=0
 .ic v(xmacro.xup_col1.latch_neg)={start_top} v(xmacro.xup_col1.latch_pos)={start_mid}
+.ic v(xmacro.xup_col1.shift_neg)={start_top} v(xmacro.xup_col1.mux_neg)={start_top}
+.ic v(xmacro.xup_din0.input_b)={vdd} v(xmacro.xup_din0.sense)=0
+.ic v(xmacro.xup_din0.drive_neg)={vdd} v(xmacro.xup_din0.drive_pos)=0
 .ic v(xmacro.xup_din0.latch_neg)={start_top} v(xmacro.xup_din0.latch_pos)={start_mid}
+.ic v(xmacro.xup_din0.shift_neg)={start_top} v(xmacro.xup_din0.mux_neg)={start_top}
+.ic v(xmacro.xup_din1.input_b)={vdd} v(xmacro.xup_din1.sense)=0
+.ic v(xmacro.xup_din1.drive_neg)={vdd} v(xmacro.xup_din1.drive_pos)=0
 .ic v(xmacro.xup_din1.latch_neg)={start_top} v(xmacro.xup_din1.latch_pos)={start_mid}
+.ic v(xmacro.xup_din1.shift_neg)={start_top} v(xmacro.xup_din1.mux_neg)={start_top}
+.ic v(xmacro.xup_din2.input_b)={vdd} v(xmacro.xup_din2.sense)=0
+.ic v(xmacro.xup_din2.drive_neg)={vdd} v(xmacro.xup_din2.drive_pos)=0
 .ic v(xmacro.xup_din2.latch_neg)={start_top} v(xmacro.xup_din2.latch_pos)={start_mid}
+.ic v(xmacro.xup_din2.shift_neg)={start_top} v(xmacro.xup_din2.mux_neg)={start_top}
+.ic v(xmacro.xup_din3.input_b)={vdd} v(xmacro.xup_din3.sense)=0
+.ic v(xmacro.xup_din3.drive_neg)={vdd} v(xmacro.xup_din3.drive_pos)=0
 .ic v(xmacro.xup_din3.latch_neg)={start_top} v(xmacro.xup_din3.latch_pos)={start_mid}
+.ic v(xmacro.xup_din3.shift_neg)={start_top} v(xmacro.xup_din3.mux_neg)={start_top}
+.ic v(xmacro.xup_wr.input_b)={vdd} v(xmacro.xup_wr.sense)=0
+.ic v(xmacro.xup_wr.drive_neg)={vdd} v(xmacro.xup_wr.drive_pos)=0
 .ic v(xmacro.xup_wr.latch_neg)={start_top} v(xmacro.xup_wr.latch_pos)={start_mid}
+.ic v(xmacro.xup_wr.shift_neg)={start_top} v(xmacro.xup_wr.mux_neg)={start_top}
 
 * Down crossings, every sense amplifier holding 0
+.ic v(xmacro.xdn0.input_b)={start_top} v(xmacro.xdn0.sense)={start_mid}
+.ic v(xmacro.xdn0.drive_neg)={start_top} v(xmacro.xdn0.drive_pos)={start_mid}
 .ic v(xmacro.xdn0.latch_neg)={vdd} v(xmacro.xdn0.latch_pos)=0
+.ic v(xmacro.xdn0.shift_neg)={vdd} v(xmacro.xdn0.mux_neg)={vdd}
+.ic v(xmacro.xdn1.input_b)={start_top} v(xmacro.xdn1.sense)={start_mid}
+.ic v(xmacro.xdn1.drive_neg)={start_top} v(xmacro.xdn1.drive_pos)={start_mid}
 .ic v(xmacro.xdn1.latch_neg)={vdd} v(xmacro.xdn1.latch_pos)=0
+.ic v(xmacro.xdn1.shift_neg)={vdd} v(xmacro.xdn1.mux_neg)={vdd}
+.ic v(xmacro.xdn2.input_b)={start_top} v(xmacro.xdn2.sense)={start_mid}
+.ic v(xmacro.xdn2.drive_neg)={start_top} v(xmacro.xdn2.drive_pos)={start_mid}
 .ic v(xmacro.xdn2.latch_neg)={vdd} v(xmacro.xdn2.latch_pos)=0
+.ic v(xmacro.xdn2.shift_neg)={vdd} v(xmacro.xdn2.mux_neg)={vdd}
+.ic v(xmacro.xdn3.input_b)={start_top} v(xmacro.xdn3.sense)={start_mid}
+.ic v(xmacro.xdn3.drive_neg)={start_top} v(xmacro.xdn3.drive_pos)={start_mid}
 .ic v(xmacro.xdn3.latch_neg)={vdd} v(xmacro.xdn3.latch_pos)=0
+.ic v(xmacro.xdn3.shift_neg)={vdd} v(xmacro.xdn3.mux_neg)={vdd}
 
 * Sense-amplifier hold latches at 0
 .ic v(xmacro.dout_t0)={start_mid} v(xmacro.xarray.xbit0.xsense.dout_b)={start_top}

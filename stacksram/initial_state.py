@@ -46,10 +46,18 @@ def deck_text():
         "* Up crossings, every input low",
     ]
     for name in UP_CROSSINGS:
-        lines.append(pair(f"xmacro.xup_{name}.latch_neg", "{start_top}", f"xmacro.xup_{name}.latch_pos", "{start_mid}"))
+        cell = f"xmacro.xup_{name}"
+        lines.append(pair(f"{cell}.input_b", "{vdd}", f"{cell}.sense", "0"))
+        lines.append(pair(f"{cell}.drive_neg", "{vdd}", f"{cell}.drive_pos", "0"))
+        lines.append(pair(f"{cell}.latch_neg", "{start_top}", f"{cell}.latch_pos", "{start_mid}"))
+        lines.append(pair(f"{cell}.shift_neg", "{start_top}", f"{cell}.mux_neg", "{start_top}"))
     lines += ["", "* Down crossings, every sense amplifier holding 0"]
     for bit in range(BITS):
-        lines.append(pair(f"xmacro.xdn{bit}.latch_neg", "{vdd}", f"xmacro.xdn{bit}.latch_pos", "0"))
+        cell = f"xmacro.xdn{bit}"
+        lines.append(pair(f"{cell}.input_b", "{start_top}", f"{cell}.sense", "{start_mid}"))
+        lines.append(pair(f"{cell}.drive_neg", "{start_top}", f"{cell}.drive_pos", "{start_mid}"))
+        lines.append(pair(f"{cell}.latch_neg", "{vdd}", f"{cell}.latch_pos", "0"))
+        lines.append(pair(f"{cell}.shift_neg", "{vdd}", f"{cell}.mux_neg", "{vdd}"))
     lines += ["", "* Sense-amplifier hold latches at 0"]
     for bit in range(BITS):
         lines.append(pair(f"xmacro.dout_t{bit}", "{start_mid}", f"xmacro.xarray.xbit{bit}.xsense.dout_b", "{start_top}"))
