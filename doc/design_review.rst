@@ -206,8 +206,8 @@ last column.
        bypass, whose VDD level fell below the top output inverter's threshold
        once vmid passed VDD/2, so every up output read 1 and the array took an
        access that wrote 1111. The mode detector now selects the shifter below
-       VDD/2. The change to flat still corrupts a word at ss (see the mode
-       detector notes), so the row stays open.
+       VDD/2. The change to flat now corrupts a word at tt and ss instead
+       (see the mode detector notes), so the row stays open.
      - stress testbench, row stress_readback; crossing testbench, row
        crossing_mode_change
    * - D8
