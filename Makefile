@@ -6,7 +6,9 @@ PATTERNS := $(wildcard tests/cases/*.ops)
 VECTORS := $(patsubst tests/cases/%.ops,build/vectors/%.vec,$(PATTERNS))
 RTL := rtl/ctrl_cosim.sv rtl/ctrl.sv
 
-.PHONY: all build test signoff check demo crossing corners clean
+GDS := build/gds/ls_up.gds build/gds/ls_dn.gds
+
+.PHONY: all build layout test signoff check demo crossing corners clean
 
 all: build
 
@@ -19,12 +21,19 @@ build/ctrl.vvp: $(RTL)
 build/vectors/%.vec: tests/cases/%.ops stacksram/patterns.py
 	$(PYTHON) -m stacksram.patterns $< $@
 
-build: build/ctrl.vvp $(VECTORS)
+# Crossing pair layout
+$(GDS) &: layout/crossing.py
+	$(PYTHON) layout/crossing.py
+
+layout: $(GDS)
+
+build: build/ctrl.vvp $(VECTORS) $(GDS)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	signoff run signoff/crossing.toml
 	signoff run -j 7 $(CONFIG)
 
 check: build test signoff

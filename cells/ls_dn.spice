@@ -99,24 +99,4 @@ XMBP mux_neg stk restore_neg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 XUN out mux_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kit pin buffer and its wire
 XUP out mux_neg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
 
-* Wire loads
-* The latch nodes carry the top plate of their capacitor as well.
-Cw_input_b input_b vss 0.3f
-Cw_sense sense vss 0.3f
-Cw_drive_neg drive_neg vss 1f
-Cw_drive_pos drive_pos vss 1f
-Cw_shield_neg shield_neg vss 0.3f
-Cw_shield_pos shield_pos vss 0.3f
-Cw_latch_neg latch_neg vss 1.5f
-Cw_latch_pos latch_pos vss 1.5f
-Cw_pass_neg pass_neg vss 0.5f
-Cw_pass_pos pass_pos vss 0.5f
-Cw_clamp_neg clamp_neg vss 0.4f
-Cw_clamp_pos clamp_pos vss 0.4f
-Cw_restore_neg restore_neg vss 0.6f
-Cw_restore_pos restore_pos vss 0.6f
-Cw_shift_neg shift_neg vss 0.5f
-Cw_output_series output_series vss 0.2f
-Cw_mux_neg mux_neg vss 0.5f
-
 .ends ls_dn

@@ -103,23 +103,4 @@ XMBP mux_neg stk_t restore_neg vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 XUN out mux_neg vmid vmid sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 10 fF of wire and one decoder input, sized for top-rail charge
 XUP out mux_neg vtop vtop sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ balanced edges
 
-* Wire loads
-* The latch nodes carry the top plate of their capacitor as well.
-Cw_input_b input_b vss 0.3f
-Cw_sense sense vss 0.3f
-Cw_drive_neg drive_neg vss 1f
-Cw_drive_pos drive_pos vss 1f
-Cw_shield_neg shield_neg vss 0.3f
-Cw_shield_pos shield_pos vss 0.3f
-Cw_latch_neg latch_neg vss 1.5f
-Cw_latch_pos latch_pos vss 1.5f
-Cw_pass_neg pass_neg vss 0.5f
-Cw_pass_pos pass_pos vss 0.5f
-Cw_clamp_neg clamp_neg vss 0.4f
-Cw_clamp_pos clamp_pos vss 0.4f
-Cw_restore_neg restore_neg vss 0.6f
-Cw_restore_pos restore_pos vss 0.6f
-Cw_shift_neg shift_neg vss 0.5f
-Cw_mux_neg mux_neg vss 0.5f
-
 .ends ls_up
