@@ -8,7 +8,7 @@ RTL := rtl/ctrl_cosim.sv rtl/ctrl.sv
 
 GDS := build/gds/ls_up.gds build/gds/ls_dn.gds
 
-.PHONY: all build layout test signoff check demo crossing corners clean
+.PHONY: all build layout picture test signoff check demo crossing corners clean
 
 all: build
 
@@ -27,13 +27,17 @@ $(GDS) &: layout/crossing.py
 
 layout: $(GDS)
 
+# Picture of the drawn pair for the documents (committed)
+picture: $(GDS) layout/picture.py
+	$(PYTHON) layout/picture.py build/gds doc/images/crossing_layout.png
+
 build: build/ctrl.vvp $(VECTORS) $(GDS)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	signoff run signoff/crossing.toml
+	signoff run -j 5 signoff/crossing.toml
 	signoff run -j 7 $(CONFIG)
 
 check: build test signoff

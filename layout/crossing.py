@@ -1,6 +1,5 @@
 # Crossing pair layout
 
-import math
 import os
 import sys
 
@@ -48,11 +47,8 @@ class Cell:
     def square(self, layer, x, y, half):
         self.box(layer, x - half, y - half, x + half, y + half)
 
-    def region(self, layer):
-        return db.Region(self.cell.begin_shapes_rec(self.layers[layer]))
-
     def terminal(self, net, x, y):
-        """Contact at (x, y) whose metal 1 runs to the net's track, in front of the row or behind it."""
+        """Contact centre (x, y) whose metal 1 runs to the net's track, in front of the row or behind it."""
         self.terminals.append((net, x, y))
 
 
@@ -112,7 +108,7 @@ def island(cell, x, body, kind, devices):
     implant = "psdm" if kind == "n" else "nsdm"
     segment = []
 
-    # Devices share columns' pitch; a long gate keeps one more column from a tap
+    # Place the devices three columns apart; a long gate keeps one more column from a tap
     x_next = x + PITCH
     after_tap = True
     for index, device in enumerate(devices):
@@ -190,8 +186,8 @@ def group(cell, x, spec):
     return dnw_left - 0.4, dnw_right + 0.4
 
 
-def mim(cell, x, y, size, top_net, bottom_net):
-    """MIM capacitor with its lower-left corner at (x, y); the plates drop to their tracks."""
+def mim(cell, x, y, size):
+    """MIM capacitor with its lower-left corner at (x, y), the top plate under a full via field."""
     cell.box("capm", x, y, x + size, y + size)
     cell.box("met3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
     cell.box("met4", x, y, x + size, y + size)
@@ -200,7 +196,6 @@ def mim(cell, x, y, size, top_net, bottom_net):
     for i in range(count):
         for j in range(count):
             cell.square("via3", start + i * 0.4, y + (size - (count - 1) * 0.4) / 2 + j * 0.4, 0.1)
-    cell.mims.append((x, y, size, top_net, bottom_net))
 
 
 def via2(cell, x, y):
@@ -252,7 +247,6 @@ def draw(name, lower, upper, lower_order, upper_order, lower_behind, upper_behin
     layout = db.Layout()
     layout.dbu = 0.001
     cell = Cell(layout, name)
-    cell.mims = []
 
     # Place both rows facing up, the upper one in a cell of its own
     row(cell, lower, lower_behind)
@@ -323,7 +317,7 @@ def draw(name, lower, upper, lower_order, upper_order, lower_behind, upper_behin
             y_cap = min([cell.span[2]] + list(behind.values())) - 0.8 - size
             y_near, y_far = y_cap + size, y_cap
         step = 1 if y_far > y_near else -1
-        mim(cell, x_cap, y_cap, size, top_net, bottom_net)
+        mim(cell, x_cap, y_cap, size)
         x_bottom = x_cap - 0.5
         cell.box("met3", x_bottom - 0.2, y_cap - 0.14, x_cap, y_cap + size + 0.14)
         band = behind_band if bottom_net in behind else front_band
@@ -390,8 +384,9 @@ def write(layout, path):
 # The lower row holds the bottom input stage, the bypass gates and the n-wells
 # of the bypass clamps. The upper row is one deep n-well at vtop, whose holes are
 # the top NMOS p-wells and the two shield p-wells, then the hot n-wells of the
-# shield clamps. The capacitors lie over the upper row, so that the latch and
-# shield nets stay in the upper band of tracks and the shield nets stay short.
+# shield clamps. The latch, shield and output nets run behind the upper row and
+# the capacitors lie beyond them, because the up cell's latch and output nets
+# are charged from vtop and every femtofarad on them costs top-rail current.
 LS_UP_LOWER = [
     ("sub", "vss", [
         ("XQ1N", "n", 0.84, 0.15, "input_b", "in", "vss"),
@@ -463,8 +458,7 @@ LS_UP_UPPER = [
 ]
 
 # Tracks from the bottom of the channel up, one band for each row
-# The nets that the coupling capacitors move lie nearest the upper row, and
-# nets of opposite phase are kept apart by a quiet net between them.
+# Nets of opposite phase are kept apart by a quiet net or a spare track.
 LS_UP_LOWER_TRACKS = ["in", "input_b", "sense", "vss", "pass_neg", "stk", "pass_pos", "stk_b", "vdd",
                       "clamp_neg", "vmid", "clamp_pos", "drive_neg", "drive_pos"]
 LS_UP_UPPER_TRACKS = ["clamp_neg", "stk_t", "clamp_pos", "restore_neg", "stk_tb", "restore_pos",

@@ -41,5 +41,5 @@ A crossing cell holds devices of both domains, and its shield and clamp devices 
 ## Device conventions
 
 - Junction areas on every MOS: ad = as = 0.29 W, pd = ps = 2 (W + 0.29), in um and um2 (the kit sets scale to 1 um).
-- Wire loads are capacitors named `Cw_NET`, inside a leaf for its own nets and in the levels for the nets between blocks.
+- Wire loads are capacitors named `Cw_NET`, inside a leaf for its own nets and in the levels for the nets between blocks. A drawn leaf (ls_up, ls_dn) has none, and is simulated from its extracted layout.
 - Matched devices are separate instances, never `m` copies, so that each draws its own mismatch.

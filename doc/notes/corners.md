@@ -1,6 +1,6 @@
 # Corner crossings
 
-The sign-off corners hold supply, temperature and the passives together (ss at 1.62 V and -40 C with high resistors and capacitors, ff at 1.80 V and 85 C with low ones). The specification's ranges also allow their crossings, so the shortest testbench of each block was run once at them with `make corners`. The corners are defined in benches/corners.toml, outside signoff/, so that CI does not run them.
+The sign-off corners hold supply, temperature and the passives together (ss at 1.62 V and -40 C with high resistors and capacitors, ff at 1.80 V and 85 C with low ones). The specification's ranges also allow their crossings, so the shortest testbench of each block was run once at them with `make corners`. The corners are defined in benches/corners.toml, outside signoff/, so that CI does not run them. The runs below used the crossing cells' schematics with estimated wire loads. They were not repeated with the drawn crossing cells, whose extracted wiring already misses the stress limit at the sign-off corners (doc/notes/crossing-layout.md).
 
 | corner | process | VDD (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
