@@ -33,7 +33,7 @@ The drawn figures are totals to every other net. About 6 to 9 fF of each latch n
 
 ## The crossing testbench on the drawn pair
 
-The crossing testbench was run on the drawn pair at every corner. signoff/crossing.toml holds the pair alone (crossing_pair, ideal selects that follow vmid in place of the mode detector), and the crossing testbench of signoff/stacksram.toml runs the same pair with the schematic mode detector. Their peaks agree within 1 mV (development runs of 2026-12-21):
+The crossing testbench was run on the drawn pair at every corner. signoff/crossing.toml holds the pair alone (crossing_pair, ideal selects that follow vmid in place of the mode detector), and the crossing testbench of signoff/stacksram.toml runs the same pair with the schematic mode detector. Their peaks agree within 1 mV (CI run of 2026-12-21):
 
 | corner | worst pair (V) | device |
 |---|---|---|
@@ -83,6 +83,22 @@ Each row is a development run of 2026-12-21 with ls_dn from its schematic. The l
 
 For ls_dn, drawing the shields in the upper row beside the drive inverters cut its charge to 93 fC and raised its own peak to 2.09 V, so the shields stay beside their clamps.
 
+## The macro with the drawn cells
+
+signoff/stacksram.toml now simulates every crossing of the macro from these layouts. The crossing testbench at tt (development runs of 2026-12-21) gives stacked delays of 0.99 ns and 1.24 ns for the up cell (0.43 and 0.50 ns with estimated wire loads) and 0.91 and 1.12 ns for the down cell (0.35 and 0.44 ns), and flat delays of up to 2.79 ns and 1.95 ns (1.20 and 0.57 ns). In the CI run of 2026-12-21 this shows in every timed row:
+
+| row | drawn cells | schematic with estimated wire loads |
+|---|---|---|
+| read_access at ss (ns) | 8.14 | 5.65 |
+| read_access at sf (ns) | 7.96 | 5.28 |
+| enable margin, flat, ff (ns) | -0.31 | 0.52 |
+| checkerboard, flat, ff (wrong bits) | 24 | 0 |
+| top_rail_current at tt (uA) | 152.2 | 119.8 |
+
+The schematic column is from development runs of 2026-12-21, except the flat enable margin, which is from the CI run of 2026-12-20. The read_access figure at ss comes from the CI run's own deck, which CI stopped at its 15-minute limit and which then ran to its end by hand in 12 minutes. The access testbenches now have 30 minutes. With the enable margin negative, the column selects of a flat read at ff settle after the wordline enable, and reads of row 0 at columns 1 to 3 return the word of the column before. A longer enable delay would mend the checkerboard but add to read_access at ss, so both wait for a faster crossing cell.
+
 ## What is open
 
-The cell was sized for wiring it cannot have. With its drawn wiring it misses the 1.98 V limit by up to 51 mV in the crossing testbench and by up to 64 mV in the transition sweep, both at the fast corners, and its top-rail charge more than doubles. Both stand in signoff/pending. The repair belongs to the cell, not to the layout: the shield drain must follow the latch node with 5 fF of its own wiring, and the latch node must reach its rail by coupling with 15 fF on it. Shorter wiring alone gains little more, because the hot wells must keep 4.5 um from every deep n-well.
+The cell was sized for wiring it cannot have. With its drawn wiring it misses the 1.98 V limit by up to 51 mV in the crossing testbench and by up to 64 mV in the transition sweep, both at the fast corners, its top-rail charge more than doubles, and its delays grow 2.3 to 2.6 times. Every row this moves stands in signoff/pending.
+
+Two repairs are open. The layout gives every net a track in a channel and stubs of several micrometres, and puts each inverter's NMOS and PMOS in different wells far apart. Drawing each domain's NMOS and PMOS facing each other across a short channel, gates aligned, would shorten the input-stage, drive and output nets that set the delays. The cell itself must then tolerate the wiring that remains: the latch and shield nets must reach the hot wells, which keep 4.5 um from every deep n-well, so the shield drain must follow the latch node with several femtofarads of its own wiring, and the latch node must reach its rail by coupling with about 15 fF on it. The experiments above leave the latch node about 150 mV between too little coupling and too much.

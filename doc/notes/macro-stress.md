@@ -84,3 +84,18 @@ The access testbench gave, with the same netlist:
 | ss | 6.17 | 281 | 0.31 | 1.55 |
 
 The enable margin at ff is back above the 0.57 ns of the first macro, and read access at ss is 6.17 ns against 6.61 ns with the rail-side enable delay and 6.22 ns in the CI run of 2026-12-20. The bitline differential at fs is 241 mV against 283 mV in that CI run, because the replica still carries a copy of the old NAND3 (see the row decoder's stress note).
+
+## With the drawn crossing cells
+
+With ls_up and ls_dn simulated from their extracted layouts, the stress testbench gives these worst pairs (CI run of 2026-12-21):
+
+| corner | worst (V) | device | pair | moment |
+|---|---|---|---|---|
+| tt | 1.988 | shield pull-down XDN of the dout1 down crossing | gate-source | 1625 ns |
+| ss | 1.876 | | | |
+| ff | 1.986 | clamp PMOS XCN of the din1 up crossing | drain-source | 42 ns |
+| sf | 1.956 | | | |
+| fs | 1.982 | clamp PMOS XCN of the din3 up crossing | drain-source | 42 ns |
+
+Every device over 1.98 V is in a crossing cell, and the cause is the drawn cell's wiring (doc/notes/crossing-layout.md). The read-back after the mode changes misses 4 bits at tt, ss, sf and fs and 6 at ff, from the same early access during the change to flat.
+

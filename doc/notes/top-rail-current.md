@@ -98,3 +98,10 @@ The crossing of stress attempt 3 and 4 couples each drive node to its latch node
 | act_b inverter 0.55/1.1 um instead of 0.84/1.68 um | it drives only the smaller precharge driver |
 
 The current testbench then gives 119.64 uA at tt, with every word read back (development run on 2026-12-21). The row is met with 0.36 uA to spare, so any change that adds switched capacitance in the top domain must be judged against it. The access testbench gives 5.65 ns at ss and an enable margin of 0.573 ns at ff after these cuts.
+
+With the replica done latch's stack node held by a small MOS capacitor, the final schematic gave 119.80 uA at tt (development run on 2026-12-21).
+
+## With the drawn crossing cells
+
+The macro now simulates ls_up and ls_dn from their extracted layouts (doc/notes/crossing-layout.md). The current testbench gives 152.2 uA at tt, every word read back (CI run of 2026-12-21). The crossing charge testbench puts the cause in the crossings: the drawn up cell takes 147 fC from vtop per edge and the drawn down cell 118 fC, against 67 fC and 33 fC for their schematics without wire loads (development runs of 2026-12-21). Over the 70 up edges in the window that is about 28 uA more, and the down crossings add the rest. The row is open again until the crossing cell is made for the wiring it has when drawn.
+
