@@ -7,22 +7,25 @@
 * input transition.
 XQ1P input_b in vtop vtop sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ overpowers XQ3 by about four
 XQ1N input_b in vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XQ1P
-XQ2P sense input_b vtop vtop sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ closes the loop and drives the first drive inverter
+XQ2P sense input_b vtop vtop sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ closes the loop and drives XI1 and XSB
 XQ2N sense input_b vmid vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XQ2P
 XQ3P input_b sense vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, sets the hysteresis
 XQ3N input_b sense vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XQ3P
 
 * Drive both sides
-XI1P drive_neg sense vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in the up cell
-XI1N drive_neg sense vmid vmid sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced edges
-XI2P drive_pos drive_neg vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XI1P
-XI2N drive_pos drive_neg vmid vmid sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XI1N
+* As in the up cell, drive_pos is taken from sense through a small inverter.
+XSBP sense_b sense vtop vtop sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives only the XI2 gates, wide as in the up cell
+XSBN sense_b sense vmid vmid sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ balanced edges
+XI1P drive_neg sense vtop vtop sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as in the up cell
+XI1N drive_neg sense vmid vmid sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ balanced edges
+XI2P drive_pos sense_b vtop vtop sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as in the up cell
+XI2N drive_pos sense_b vmid vmid sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced edges
 
 * Couple each drive to its latch node
 * Drive minus latch node rests at VDD in both states when stacked, as in the
 * up cell.
-XMN latch_neg drive_neg sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, bottom plate on the drive, ratio near 0.94
-XMP latch_pos drive_pos sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matched to XMN
+XMN latch_neg drive_neg sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 165 fF, bottom plate on the drive, as in the up cell
+XMP latch_pos drive_pos sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ matched to XMN
 
 * Shield PMOS, own n-well tied to the source
 XSN shield_neg vmid drive_neg drive_neg sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ static path, sets the time to correct a wrong latch at ss
@@ -33,8 +36,8 @@ XCN shield_neg vdd latch_neg latch_neg sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 
 XCP shield_pos vdd latch_pos latch_pos sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to XCN
 
 * Pull-ups from the shield nodes
-XDN vdd shield_neg latch_neg latch_neg sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, finishes a static correction
-XDP vdd shield_pos latch_pos latch_pos sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XDN
+XDN vdd shield_neg latch_neg latch_neg sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ finishes a static correction against the larger capacitor
+XDP vdd shield_pos latch_pos latch_pos sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ matched to XDN
 
 * Latch
 XLN latch_neg latch_pos vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, it fights the pulled side, so it is held near the latch PMOS of the up cell
@@ -51,9 +54,9 @@ XFP latch_pos restore_neg vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 * A NAND with stk in place of an inverter holds shift_neg at vdd in flat mode,
 * where the idle mux leaves it lightly loaded and a fast latch edge would kick
 * it above vdd. Its stack node is held at vdd in flat mode too.
-XON shift_neg latch_pos output_series vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, twice the unit
-XOS output_series stk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ in series with XON
-XOP shift_neg latch_pos vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
+XON shift_neg latch_pos output_series vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series, wide for the read path at ss
+XOS output_series stk vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ in series with XON
+XOP shift_neg latch_pos vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the falling latch node is slow to reach vss, so this PMOS trips the read path
 XOQ shift_neg stk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the output in flat mode
 XOH output_series stk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
 

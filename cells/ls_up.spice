@@ -8,23 +8,29 @@
 * only while the drive moves faster than the latch can hold its node.
 XQ1N input_b in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overpowers XQ3 by about four
 XQ1P input_b in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XQ1N
-XQ2N sense input_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the loop and drives the first drive inverter
+XQ2N sense input_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the loop and drives XI1 and XSB
 XQ2P sense input_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XQ2N
 XQ3N input_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback, sets the hysteresis
 XQ3P input_b sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XQ3N
 
 * Drive both sides
-XI1N drive_neg sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the coupled latch node halves the capacitor load
-XI1P drive_neg sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
-XI2N drive_pos drive_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XI1N
-XI2P drive_pos drive_neg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XI1P
+* drive_pos is taken from sense through a small inverter, not from drive_neg, so
+* that it lags drive_neg by one light stage. While one drive waits for the other,
+* the falling latch node is held up by its latch PMOS and lags its drive past the
+* shield's span. input_b itself is not squared for slow input edges.
+XSBN sense_b sense vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives only the XI2 gates, wide to keep drive_pos close behind drive_neg
+XSBP sense_b sense vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ balanced edges
+XI1N drive_neg sense vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ a little stronger than XI2, takes back part of the XSB stage
+XI1P drive_neg sense vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ balanced edges
+XI2N drive_pos sense_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the coupled latch node carries most of the capacitor load
+XI2P drive_pos sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
 
 * Couple each drive to its latch node
 * Both rest states hold VDD across the capacitor when stacked, so an edge moves
 * no charge through it. It keeps latch node minus drive near VDD through the
 * edge, and every device between them shares that span.
-XMN latch_neg drive_neg sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, bottom plate on the drive, ratio near 0.94
-XMP latch_pos drive_pos sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matched to XMN
+XMN latch_neg drive_neg sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 165 fF, bottom plate on the drive, ratio near 0.92 with the drawn latch wiring
+XMP latch_pos drive_pos sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ matched to XMN
 
 * Couple each shield drain to its drive
 * Without it the drain reaches the falling latch node only through the clamp,
@@ -42,8 +48,8 @@ XCN shield_neg vmid latch_neg latch_neg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.
 XCP shield_pos vmid latch_pos latch_pos sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XCN
 
 * Pull-downs from the shield nodes
-XDN vmid shield_neg latch_neg latch_neg sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, its gate loads the shield drain and its channel takes top-rail charge
-XDP vmid shield_pos latch_pos latch_pos sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XDN
+XDN vmid shield_neg latch_neg latch_neg sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ corrects a wrong latch against the capacitor within 10 ns at ss; wider takes top-rail charge
+XDP vmid shield_pos latch_pos latch_pos sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ matched to XDN
 
 * Latch
 XLN latch_neg latch_pos vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, the coupling must overcome it

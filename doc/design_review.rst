@@ -313,3 +313,69 @@ and reviewed before it was built. It was not built.
      - minor
      - Open in the present cell.
      - stress testbench (vmid is saved)
+
+Review of the crossing cell resized for its drawn wiring
+--------------------------------------------------------
+
+The first resize of the drawn cells took drive_pos from input_b, doubled XI1,
+and enlarged the latch capacitors to 9 um and the shield-gated pull-downs to
+0.7 um. It was reviewed by a review that had only the specification, the
+architecture and the two changed schematics, and that ran them alone with wire
+loads of its own choosing (latch and shield loads to ground, drive loads of
+30 fF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - An ordinary rising input edge into ls_up, stacked, tt: with XI1 at
+       2/4 um, drive_neg falls in 112 ps and the shield drain, loaded with
+       5 fF to ground, lags it, so the shield NMOS reaches 2.016 V drain-source
+       (2.007 V at fs). Input edges of 4 ns and 50 ns gave 2.010 V and
+       1.997 V. With XI1 at 1/2 um the fast edge gave 1.976 V.
+     - serious
+     - XI1 is 1.25/2.5 um and drive_pos comes from sense through XSB. The
+       extracted pair, whose shield wiring couples mostly to its own latch
+       node, is judged instead of ground loads.
+     - crossing_pair testbench (signoff/crossing.toml), crossing and
+       crossing_edge testbenches
+   * - H2
+     - The comments claimed that both drives move together. On a rising input
+       drive_pos had a 10-90 % edge of 370 ps against 112 ps for drive_neg and
+       lagged it by 70 ps.
+     - minor
+     - The comments now say that drive_pos lags drive_neg by one light stage.
+     - none needed
+   * - H3
+     - A latch started wrong while stacked, ss: the clamp and the pull-down of
+       the wrong side of ls_up hold 3.02 V for 2.4 ns before the latch turns,
+       and the ls_dn shield 2.96 V for 1.8 ns.
+     - serious
+     - None, as F2.
+     - crossing testbench, recovery_terminal_v
+   * - H4
+     - A latch started wrong in flat mode, ls_up, fs: the latch node's fall
+       kicks drive_pos to -0.20 V through the 165 fF capacitor, 2.000 V on the
+       shield's gate-source and XI2N drain-gate.
+     - minor
+     - None, as F3.
+     - crossing_flat testbench, row crossing_flat_terminal_v (pending)
+   * - H5
+     - Top-rail charge per edge at tt, estimated from one cell toggling every
+       cycle: about 11 uA for each up crossing at 50 MHz, so the 40 uA line of
+       the budget covers three or four such crossings.
+     - serious
+     - None yet.
+     - current testbench, row top_rail_current (pending)
+
+The review also ran slow input edges to 50 ns, mode changes at tt with a low
+input, the flat bypass at ss and a latch started wrong in flat mode at ss, and
+found no fault there. It did not run mismatch, ripple, ls_dn at ff, edges over
+50 ns, mode changes at other corners or with a high input, or the extracted
+netlists.

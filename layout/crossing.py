@@ -392,8 +392,9 @@ LS_UP_LOWER = [
         ("XQ1N", "n", 0.84, 0.15, "input_b", "in", "vss"),
         ("XQ2N", "n", 0.84, 0.15, "sense", "input_b", "vss"),
         ("XQ3N", "n", 0.42, 0.5, "input_b", "sense", "vss"),
-        ("XI1N", "n", 1.0, 0.15, "drive_neg", "sense", "vss"),
-        ("XI2N", "n", 1.0, 0.15, "drive_pos", "drive_neg", "vss"),
+        ("XSBN", "n", 1.26, 0.15, "sense_b", "sense", "vss"),
+        ("XI1N", "n", 1.25, 0.15, "drive_neg", "sense", "vss"),
+        ("XI2N", "n", 1.0, 0.15, "drive_pos", "sense_b", "vss"),
         ("XTBN", "n", 1.5, 0.15, "pass_neg", "stk_b", "drive_neg"),
         ("XTAN", "n", 1.5, 0.15, "pass_pos", "stk_b", "drive_pos", "flip"),
     ]),
@@ -401,8 +402,9 @@ LS_UP_LOWER = [
         ("XQ1P", "p", 1.68, 0.15, "input_b", "in", "vdd"),
         ("XQ2P", "p", 1.68, 0.15, "sense", "input_b", "vdd"),
         ("XQ3P", "p", 0.42, 0.5, "input_b", "sense", "vdd"),
-        ("XI1P", "p", 2.0, 0.15, "drive_neg", "sense", "vdd"),
-        ("XI2P", "p", 2.0, 0.15, "drive_pos", "drive_neg", "vdd"),
+        ("XSBP", "p", 2.52, 0.15, "sense_b", "sense", "vdd"),
+        ("XI1P", "p", 2.5, 0.15, "drive_neg", "sense", "vdd"),
+        ("XI2P", "p", 2.0, 0.15, "drive_pos", "sense_b", "vdd"),
         ("XTBP", "p", 1.5, 0.15, "pass_neg", "stk", "drive_neg"),
         ("XTAP", "p", 1.5, 0.15, "pass_pos", "stk", "drive_pos", "flip"),
         ("XHAN", "p", 0.42, 0.15, "pass_neg", "stk_b", "vdd"),
@@ -449,17 +451,17 @@ LS_UP_UPPER = [
     ]),
     ("nwell", "latch_neg", [
         ("XCN", "p", 1.0, 0.15, "shield_neg", "vmid", "latch_neg"),
-        ("XDN", "p", 0.42, 0.15, "vmid", "shield_neg", "latch_neg"),
+        ("XDN", "p", 0.7, 0.15, "vmid", "shield_neg", "latch_neg"),
     ]),
     ("nwell", "latch_pos", [
         ("XCP", "p", 1.0, 0.15, "shield_pos", "vmid", "latch_pos"),
-        ("XDP", "p", 0.42, 0.15, "vmid", "shield_pos", "latch_pos"),
+        ("XDP", "p", 0.7, 0.15, "vmid", "shield_pos", "latch_pos"),
     ]),
 ]
 
 # Tracks from the bottom of the channel up, one band for each row
 # Nets of opposite phase are kept apart by a quiet net or a spare track.
-LS_UP_LOWER_TRACKS = ["in", "input_b", "sense", "vss", "pass_neg", "stk", "pass_pos", "stk_b", "vdd",
+LS_UP_LOWER_TRACKS = ["in", "input_b", "sense", "sense_b", "vss", "pass_neg", "stk", "pass_pos", "stk_b", "vdd",
                       "clamp_neg", "vmid", "clamp_pos", "drive_neg", "drive_pos"]
 LS_UP_UPPER_TRACKS = ["clamp_neg", "stk_t", "clamp_pos", "restore_neg", "stk_tb", "restore_pos",
                       "vdd", "drive_pos", None, "drive_neg", "vtop", "vmid"]
@@ -467,7 +469,7 @@ LS_UP_UPPER_TRACKS = ["clamp_neg", "stk_t", "clamp_pos", "restore_neg", "stk_tb"
 # Tracks behind the upper row, outward, for the nets that the capacitors move and the output stage
 LS_UP_BEHIND = [("out", "shield_neg"), ("mux_neg", "latch_neg"), "shift_neg", None, "latch_pos", "shield_pos"]
 
-LS_UP_CAPACITORS = [(8.0, "latch_neg", "drive_neg"), (8.0, "latch_pos", "drive_pos"),
+LS_UP_CAPACITORS = [(9.0, "latch_neg", "drive_neg"), (9.0, "latch_pos", "drive_pos"),
                     (2.0, "shield_neg", "drive_neg"), (2.0, "shield_pos", "drive_pos")]
 
 # Down crossing
@@ -490,12 +492,12 @@ LS_DN_LOWER = [
         ("XUP", "p", 2.0, 0.15, "out", "mux_neg", "vdd"),
         ("XMSP", "p", 0.84, 0.15, "mux_neg", "stk_b", "shift_neg", "flip"),
         ("XOQ", "p", 1.0, 0.15, "shift_neg", "stk", "vdd", "flip"),
-        ("XOP", "p", 0.84, 0.15, "shift_neg", "latch_pos", "vdd", "flip"),
+        ("XOP", "p", 1.68, 0.15, "shift_neg", "latch_pos", "vdd", "flip"),
         ("XOH", "p", 0.42, 0.15, "output_series", "stk", "vdd"),
     ]),
     ("sub", "vss", [
-        ("XOS", "n", 0.84, 0.15, "output_series", "stk", "vss", "flip"),
-        ("XON", "n", 0.84, 0.15, "shift_neg", "latch_pos", "output_series", "flip"),
+        ("XOS", "n", 1.68, 0.15, "output_series", "stk", "vss", "flip"),
+        ("XON", "n", 1.68, 0.15, "shift_neg", "latch_pos", "output_series", "flip"),
         ("XMSN", "n", 0.84, 0.15, "mux_neg", "stk", "shift_neg", "flip"),
         ("XUN", "n", 1.0, 0.15, "out", "mux_neg", "vss"),
         ("XMBN", "n", 0.84, 0.15, "mux_neg", "stk_b", "restore_neg", "flip"),
@@ -515,11 +517,11 @@ LS_DN_LOWER = [
         ("pw", "clamp_pos", [("XBCP", "n", 0.84, 0.15, "clamp_pos", "vdd", "pass_pos")]),
         ("pw", "latch_neg", [
             ("XCN", "nlvt", 1.5, 0.15, "shield_neg", "vdd", "latch_neg"),
-            ("XDN", "n", 0.42, 0.15, "vdd", "shield_neg", "latch_neg"),
+            ("XDN", "n", 0.7, 0.15, "vdd", "shield_neg", "latch_neg"),
         ]),
         ("pw", "latch_pos", [
             ("XCP", "nlvt", 1.5, 0.15, "shield_pos", "vdd", "latch_pos"),
-            ("XDP", "n", 0.42, 0.15, "vdd", "shield_pos", "latch_pos"),
+            ("XDP", "n", 0.7, 0.15, "vdd", "shield_pos", "latch_pos"),
         ]),
         ("nw", "vdd", []),
     ]),
@@ -535,8 +537,9 @@ LS_DN_UPPER = [
             ("XQ1N", "n", 0.84, 0.15, "input_b", "in", "vmid"),
             ("XQ2N", "n", 0.84, 0.15, "sense", "input_b", "vmid"),
             ("XQ3N", "n", 0.42, 0.5, "input_b", "sense", "vmid"),
-            ("XI1N", "n", 1.0, 0.15, "drive_neg", "sense", "vmid"),
-            ("XI2N", "n", 1.0, 0.15, "drive_pos", "drive_neg", "vmid"),
+            ("XSBN", "n", 1.26, 0.15, "sense_b", "sense", "vmid"),
+            ("XI1N", "n", 1.25, 0.15, "drive_neg", "sense", "vmid"),
+            ("XI2N", "n", 1.0, 0.15, "drive_pos", "sense_b", "vmid"),
             ("XTBN", "n", 0.84, 0.15, "pass_neg", "stk_tb", "drive_neg"),
             ("XTAN", "n", 0.84, 0.15, "pass_pos", "stk_tb", "drive_pos", "flip"),
         ]),
@@ -544,8 +547,9 @@ LS_DN_UPPER = [
             ("XQ1P", "p", 1.68, 0.15, "input_b", "in", "vtop"),
             ("XQ2P", "p", 1.68, 0.15, "sense", "input_b", "vtop"),
             ("XQ3P", "p", 0.42, 0.5, "input_b", "sense", "vtop"),
-            ("XI1P", "p", 2.0, 0.15, "drive_neg", "sense", "vtop"),
-            ("XI2P", "p", 2.0, 0.15, "drive_pos", "drive_neg", "vtop"),
+            ("XSBP", "p", 2.52, 0.15, "sense_b", "sense", "vtop"),
+            ("XI1P", "p", 2.5, 0.15, "drive_neg", "sense", "vtop"),
+            ("XI2P", "p", 2.0, 0.15, "drive_pos", "sense_b", "vtop"),
             ("XTBP", "p", 0.84, 0.15, "pass_neg", "stk_t", "drive_neg"),
             ("XTAP", "p", 0.84, 0.15, "pass_pos", "stk_t", "drive_pos", "flip"),
         ]),
@@ -555,10 +559,10 @@ LS_DN_UPPER = [
 LS_DN_LOWER_TRACKS = ["vss", "stk", "stk_b", "restore_neg", "vdd", "restore_pos", "clamp_neg", "vmid",
                       "clamp_pos", "pass_neg", "pass_pos", "drive_neg", None, "drive_pos"]
 LS_DN_UPPER_TRACKS = ["drive_pos", None, "drive_neg", "pass_neg", "stk_tb", "pass_pos", "stk_t",
-                      "vmid", "sense", "input_b", "in", "vtop"]
+                      "vmid", "sense_b", "sense", "input_b", "in", "vtop"]
 LS_DN_BEHIND = [("out", "shield_neg"), ("mux_neg", "latch_neg"), "shift_neg", None, "latch_pos",
                 ("output_series", "shield_pos")]
-LS_DN_CAPACITORS = [(8.0, "latch_neg", "drive_neg"), (8.0, "latch_pos", "drive_pos")]
+LS_DN_CAPACITORS = [(9.0, "latch_neg", "drive_neg"), (9.0, "latch_pos", "drive_pos")]
 
 PORTS = ["in", "out", "stk", "stk_b", "stk_t", "stk_tb", "vss", "vdd", "vmid", "vtop"]
 

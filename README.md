@@ -32,7 +32,7 @@ A cycle works as follows. The controller registers row, col and wr at the rising
 
 ## Results
 
-The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-21, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md.
+The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-21, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. That run had the drawn crossing cells before their resize for the drawn wiring. The resized cells are described after the table.
 
 | row | limit | tt | ss | ff | sf | fs | status | run |
 |---|---|---|---|---|---|---|---|---|
@@ -53,7 +53,15 @@ The crossing cells ls_up and ls_dn are simulated from their extracted layouts (c
 
 The flat read at ff has no value because its data comes too late: with the drawn crossing cells, the column selects settle 0.31 ns after the wordline enable in flat mode at ff, and the same fault gives the 24 wrong bits of the flat checkerboard there. The access testbench also prints the clock-to-act time, 0.21 ns at tt and 0.33 ns at ss against the 1.0 ns budget, and the margin from the last static crossing to the wordline enable, 0.62 ns at tt and 0.46 ns at ff stacked.
 
-Before the crossing cells were drawn, their schematics with estimated wire loads gave 5.65 ns of read access at ss and 119.8 uA of top-rail current at tt (development runs of 2026-12-21). The drawn cells carry 10 to 34 times the wiring that was estimated on their key nets, and are 2.3 to 2.6 times slower; doc/notes/crossing-layout.md has the figures and the repairs that are open.
+Before the crossing cells were drawn, their schematics with estimated wire loads gave 5.65 ns of read access at ss and 119.8 uA of top-rail current at tt (development runs of 2026-12-21). The drawn cells carry 10 to 34 times the wiring that was estimated on their key nets. They were then resized for that wiring (doc/notes/crossing-layout.md). With the resized cells, development runs of 2026-12-21 gave these figures for the rows that the resize moves:
+
+| row | limit | resized cells | corner |
+|---|---|---|---|
+| read_access (ns) | at most 8 | 7.89, 7.23 | ss, sf |
+| checkerboard, flat, bit errors | 0 | 0 | ff |
+| terminal_voltage (V) | at most 1.98 | 1.978, 1.961, 2.005, 1.946 | tt, ff, sf, fs |
+| stress_readback, bit errors | 0 | 4 at each | tt, ff, sf, fs |
+| top_rail_current (uA) | at most 120 | 148.1 | tt |
 
 ## The crossing pair
 
@@ -63,28 +71,25 @@ layout/crossing.py draws one up and one down crossing cell device by device with
 
 | check | ls_up | ls_dn | run |
 |---|---|---|---|
-| DRC, KLayout deck and Magic full rules | clean | clean | CI run |
-| LVS | 52 devices, 10 ports match | 53 devices, 10 ports match | CI run |
-| area (um2) | 1875 | 2540 | CI run |
-| extracted wiring (fF) | 230 | 232 | CI run |
-| shield well tied to vss (planted fault) | caught by LVS | | CI run |
+| DRC, KLayout deck and Magic full rules | clean | clean | development run of 2026-12-21 |
+| LVS | 54 devices, 10 ports match | 55 devices, 10 ports match | development run of 2026-12-21 |
+| area (um2) | 1994 | 2688 | development run of 2026-12-21 |
+| extracted wiring (fF) | 247 | 253 | development run of 2026-12-21 |
+| shield well tied to vss (planted fault) | caught by LVS | | CI run, cells before the resize |
 
-Its row, crossing_terminal_v, runs the crossing testbench on the extracted pair with ideal mode selects, and gives 2.017 V at tt, 1.853 V at ss, 2.031 V at ff, 1.914 V at sf and 2.028 V at fs against 1.98 V (CI run). The worst device is the up cell's shield clamp, whose drain lags its latch node. The own rows of the crossing testbenches in signoff/stacksram.toml run the same cells with the mode detector:
+Its row, crossing_terminal_v, runs the crossing testbench on the extracted pair with ideal mode selects, and gives 1.967 V at tt, 1.804 V at ss, 1.971 V at ff, 1.812 V at sf and 1.961 V at fs against 1.98 V (development runs of 2026-12-21). The own rows of the crossing testbenches in signoff/stacksram.toml run the same cells with the mode detector (development runs of 2026-12-21):
 
 | own row | limit | worst | where | status |
 |---|---|---|---|---|
-| crossing_terminal_v (V) | at most 1.98 | 2.031 | ff | missed, pending |
+| crossing_terminal_v (V) | at most 1.98 | 1.971 | ff | met |
 | crossing_flips, crossing_output_errors, crossing_wrong_start | 0 | 0 | every corner | met |
 | crossing_mode_change, outputs off their level | 0 | 4 | tt, ff, fs | missed, pending |
-| crossing_flat_terminal_v (V) | at most 1.98 | 2.004 | fs | missed, pending |
+| crossing_flat_terminal_v (V) | at most 1.98 | 2.025 | fs | missed, pending |
 | crossing_flat_wrong_start | 0 | 0 | every corner | met |
-| crossing_edge_terminal_v, 1 ps to 100 ns input edges (V) | at most 1.98 | 2.044 | fs, 100 ns | missed, pending |
+| crossing_edge_terminal_v, 1 ps to 100 ns input edges (V) | at most 1.98 | 1.982 | tt, 100 ns | missed, pending |
 | crossing_edge_errors | 0 | 0 | every corner and edge | met |
-| crossing_mismatch_terminal_v, 10 samples at ss (V) | at most 1.98 | 1.866 | ss | met |
-| crossing_mismatch_flips, crossing_mismatch_outputs | 0 | 0 | ss, every sample | met |
-| crossing_mismatch_wrong_start | 0 | 1, in 3 of 10 samples | ss | missed, pending |
-
-All figures in this table are from the CI run.
+| crossing_mismatch_terminal_v, 10 samples at ss (V) | at most 1.98 | 1.795 | ss | met |
+| crossing_mismatch_flips, crossing_mismatch_outputs, crossing_mismatch_wrong_start | 0 | 0 | ss, every sample | met |
 
 ## Getting started
 

@@ -97,8 +97,60 @@ signoff/stacksram.toml now simulates every crossing of the macro from these layo
 
 The schematic column is from development runs of 2026-12-21, except the flat enable margin, which is from the CI run of 2026-12-20. The read_access figure at ss comes from the CI run's own deck, which CI stopped at its 15-minute limit and which then ran to its end by hand in 12 minutes. The access testbenches now have 30 minutes. With the enable margin negative, the column selects of a flat read at ff settle after the wordline enable, and reads of row 0 at columns 1 to 3 return the word of the column before. A longer enable delay would mend the checkerboard but add to read_access at ss, so both wait for a faster crossing cell.
 
+## Resized for the drawn wiring
+
+The crossing testbench on the drawn pair showed where the stress came from. At the falling latch node of ls_up, the drive fell 1.75 V in about 0.4 ns while the latch node fell only 1.47 V by coupling, and it then lagged its drive by up to 2.03 V at ff. The clamp is off while the latch node is low, so the clamp took that whole span. The falling node had two things against it. Its latch PMOS stayed on until the other latch node rose, and the other node rose only one drive stage later, because drive_pos was taken from drive_neg, whose inverter carries the capacitor. The latch wiring also lowered the coupling ratio to about 0.9.
+
+Each change below was first tried on the extracted netlist of the drawn pair, with device widths, capacitor sizes and the XI2 gate edited in place, crossing_pair testbench (development runs of 2026-12-21). The ss column gives the worst pair and, in brackets, the time to correct the up latch started wrong while stacked.
+
+| change to the drawn cells | ff (V) | tt (V) | ss (V) | up delays at ss (ns) | charge up, down at tt (fC) |
+|---|---|---|---|---|---|
+| none | 2.031 | 2.017 | 1.853 (11.7 ns) | 1.48, 2.11 | 147, 118 |
+| every wiring capacitance halved | 1.984 | 1.973 | | | 108, 75 |
+| every wiring capacitance cut to 30% | 1.956 | 1.948 | | | 93, 58 |
+| latch capacitors 10 um | 1.977 | | | | 150, 118 |
+| latch capacitors 11 um | 1.958 | | 2.432 | 1.42, 2.25 | 152, 118 |
+| pull-downs XDN and XDP 1.0 um | 1.992 | | | | |
+| latch capacitors 10 um, pull-downs 1.0 um | 1.954 | | | | 187, 118 |
+| drive_pos taken from input_b | 2.046 | | 1.848 (11.7 ns) | 1.30, 1.20 | 122, 122 |
+| the same, XI1 1.5 times wider | 2.019 | | | | |
+| the same, XI1 twice as wide | 1.995 | | | | |
+| and latch capacitors 10 um in both cells | 1.954 | 1.966 | 2.366 (26 ns) | 1.04, 1.18 | 118, 124 |
+| and latch capacitors 9 um in both cells | 1.971 | 1.986 | 2.115 (14.6 ns) | 1.11, 1.19 | |
+| and pull-downs 0.7 um | 1.965 | 1.971 | 1.815 (9.6 ns) | 1.33, 1.18 | 129, 127 |
+
+Larger latch capacitors raise the coupling ratio but slow the correction of a latch started wrong while stacked, which at ss is done by the shield-gated pull-down against the capacitor. Before that correction ends, the first edge drives the latch node far past vmid (2.43 V on the latch PMOS with 11 um capacitors). Wider pull-downs bring the correction back under 10 ns, at some cost in top-rail charge, because they conduct for a moment in every rising edge before the shield node follows.
+
+The last row was drawn and met the stacked row at every corner, but the transition sweep then gave 2.091 V at tt with a 100 ns input edge (crossing_edge testbench, development run of 2026-12-21), on the down cell's shield PMOS, drain-source. input_b is the node that the input follows, and for a slow input it drifts by about 1 V before the feedback snaps it, so a drive inverter on input_b makes a slow edge. drive_pos is now taken from sense, which the loop squares, through a small inverter (XSB, 0.84/1.68 um) that drives only the XI2 gates. drive_pos then lags drive_neg by that light stage instead of by the loaded drive inverter. These variants were run on the extracted netlist of the drawn last row, crossing_pair at tt, ff and fs and crossing_edge at those corners with 10, 30 and 100 ns edges (development runs of 2026-12-21):
+
+| XSB (um) | XI1 (um) | worst pair, tt, ff, fs (V) | worst transition (V) |
+|---|---|---|---|
+| none, drive_pos from input_b | 2/4 | 1.972, 1.967, 1.961 | 2.091 |
+| 0.42/0.84 | 1/2 | 1.982 at ff | |
+| 0.84/1.68 | 1/2 | 1.986 at ff | |
+| 0.42/0.84 | 1.5/3 | 1.968, 1.978, 1.977 | 1.991 |
+| 0.84/1.68 | 1.5/3 | 1.961, 1.978, 1.965 | 1.981 |
+| 1.26/2.52 | 1.5/3 | 1.964, 1.974, 1.964 | 1.976 |
+| 0.84/1.68 | 1.25/2.5 | 1.962, 1.969, 1.959 | 1.974 |
+
+The read path at ss then waits on the fall of ls_dn, 1.97 ns with the last row's drives, most of it the output NAND pulling shift_neg up after a latch node that falls only to about 0.45 V by coupling and then slowly through its long latch NMOS. The output NAND and its PMOS at 1.68 um instead of 0.84 um bring that fall to 1.72 ns at ss on the drawn cells. The ls_dn output stage runs from vdd, so it costs no top-rail charge. The ls_dn latch NMOS at L 0.3 um instead of 0.5 um gave another 0.07 ns, but at sf the ls_dn correction of a latch started wrong while stacked then took 15 ns, and the first edge after it put 2.094 V on its pull-up XDN, gate-source, so the latch NMOS stays at 0.5 um.
+
+The last row, drawn with that output stage, gave 1.971 V at worst on the drawn pair and 1.983 V in the transition sweep (fs, 100 ns edge), on the up cell's pull-down XDN, gate-source, as the falling latch node lagged (development runs of 2026-12-21). On its extracted netlist, XSB at 1.26/2.52 um gave 1.972 V and 1.961 V on the pair at ff and fs, and 1.973 V and 1.963 V with the 100 ns edge, so XSB is drawn at that size.
+
+## The resized cells
+
+The cells as drawn now have 9 um latch capacitors, XSB at 1.26/2.52 um feeding XI2, XI1 at 1.25/2.5 um, 0.7 um shield-gated pull-downs in both cells, and the ls_dn output NAND and its PMOS at 1.68 um. They are DRC clean and LVS matched with 54 devices (ls_up) and 55 devices (ls_dn), measure 1994 um2 and 2688 um2, and carry 247 fF and 253 fF of extracted wiring (signoff/crossing.toml, development run of 2026-12-21). The crossing testbench on the extracted pair with ideal selects gives (development runs of 2026-12-21):
+
+| corner | worst pair (V) | device | up rise, fall (ns) | down rise, fall (ns) | flat up rise, fall (ns) |
+|---|---|---|---|---|---|
+| tt | 1.967 | ls_dn shield XSP, drain-source, at the first stacked edges | 0.97, 0.88 | 0.75, 0.96 | 1.94, 2.05 |
+| ss | 1.804 | ls_dn shield XSP, drain-source | 1.47, 1.37 | 1.17, 1.73 | 4.83, 4.43 |
+| ff | 1.971 | ls_up clamp XCN, drain-source, just after the return to stacked | 0.85, 0.75 | 0.66, 0.81 | 1.40, 1.71 |
+| sf | 1.812 | ls_dn shield XSN, drain-source | 1.23, 1.21 | 1.06, 1.63 | 4.92, 4.44 |
+| fs | 1.961 | ls_up clamp XCN, drain-source, just after the return to stacked | 1.02, 0.89 | 0.73, 0.94 | 1.52, 1.91 |
+
+A latch started wrong while stacked is corrected in 9.5 ns (ls_up) and 4.2 ns (ls_dn) at ss, and in 8.8 to 10.2 ns (ls_up) and 3.9 to 4.5 ns (ls_dn) over the ten mismatch samples at ss, whose worst pair is 1.795 V (crossing_mismatch testbench, development run of 2026-12-21). The top-rail charge of one edge at tt is 131 fC for the up cell and 144 fC for the down cell (crossing_charge testbench, development run of 2026-12-21), against 147 fC and 118 fC before the resize. The down cell's drives run from vtop and now switch a wider XI1 and XSB.
+
 ## What is open
 
-The cell was sized for wiring it cannot have. With its drawn wiring it misses the 1.98 V limit by up to 51 mV in the crossing testbench and by up to 64 mV in the transition sweep, both at the fast corners, its top-rail charge more than doubles, and its delays grow 2.3 to 2.6 times. Every row this moves stands in signoff/pending.
-
-Two repairs are open. The layout gives every net a track in a channel and stubs of several micrometres, and puts each inverter's NMOS and PMOS in different wells far apart. Drawing each domain's NMOS and PMOS facing each other across a short channel, gates aligned, would shorten the input-stage, drive and output nets that set the delays. The cell itself must then tolerate the wiring that remains: the latch and shield nets must reach the hot wells, which keep 4.5 um from every deep n-well, so the shield drain must follow the latch node with several femtofarads of its own wiring, and the latch node must reach its rail by coupling with about 15 fF on it. The experiments above leave the latch node about 150 mV between too little coupling and too much.
+The stacked row of the drawn pair is met at every corner with 9 mV to 19 mV in hand at tt, ff and fs, and the transition sweep misses by 2 mV in one case of 35 (1.982 V at tt, 100 ns edge). The cells still carry several times the wiring that was estimated before they were drawn, and the table above shows what that costs. A layout with half the wiring would take about 40 fC less from vtop on each edge and give about 40 mV more margin. Drawing each domain's NMOS and PMOS facing each other across a short channel, gates aligned, and letting nets with short spans share tracks, would shorten the input-stage, drive and output nets. The latch and shield nets must still reach the hot wells, which keep 4.5 um from every deep n-well.

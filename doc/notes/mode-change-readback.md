@@ -42,3 +42,15 @@ With the column periphery and controller changes described in the top-rail curre
 The mode detector now selects the shifter before vmid reaches VDD/2 at every corner (see the mode detector notes), and the wrong access after the return to stacked is gone at ss. The change to flat then takes an access of its own at ss: while the top half is flat and the bottom half still stacked, every up output is forced high, and when the top half switches, each output mux hands over to a restored node that was held at vmid. A hold-off of every access for a fixed time after the top half switches was proposed and reviewed, and dropped, because the forced-high window outlasts any such delay (design review, G1 to G3). The repair that remains is an order of the two detector halves for each cell's sending and receiving side, with the restore holders released before the output mux moves.
 
 The case stays in the stress testbench's bit_errors figure and in the open items until it reads 0 at every corner.
+
+## Attempts so far
+
+| attempt | wrong bits after the mode changes | where the access comes from | run |
+|---|---|---|---|
+| first macro | 3 at ss, 3 at sf | bypassed up outputs read high after the return to stacked, 1201 ns to 1256 ns | stress testbench, development run of 2026-12-21 |
+| column periphery and controller changes | 4 at ss | the same | stress testbench, development run of 2026-12-21 |
+| mode detector halves switching before vmid reaches VDD/2 | 4 at ss | the change to flat, while the top half is flat and the bottom half still stacked | stress testbench, development run of 2026-12-21 |
+| drawn crossing cells | 4 at tt, ss, sf and fs, 6 at ff | the same | CI run of 2026-12-21 |
+| drawn cells resized for their wiring | 4 at tt, ff, sf and fs | the same | stress testbench, development runs of 2026-12-21 |
+
+None of these changed the cause, which is the order of the detector halves against each cell's sending and receiving side. The crossing testbench shows the same fault as 2 to 4 outputs off their level during a mode change (row crossing_mode_change), and the stress testbench will read 0 only when that row is met.

@@ -105,3 +105,18 @@ With the replica done latch's stack node held by a small MOS capacitor, the fina
 
 The macro now simulates ls_up and ls_dn from their extracted layouts (doc/notes/crossing-layout.md). The current testbench gives 152.2 uA at tt, every word read back (CI run of 2026-12-21). The crossing charge testbench puts the cause in the crossings: the drawn up cell takes 147 fC from vtop per edge and the drawn down cell 118 fC, against 67 fC and 33 fC for their schematics without wire loads (development runs of 2026-12-21). Over the 70 up edges in the window that is about 28 uA more, and the down crossings add the rest. The row is open again until the crossing cell is made for the wiring it has when drawn.
 
+
+## With the resized drawn cells
+
+The drawn cells were resized for their wiring (doc/notes/crossing-layout.md). The up cell now takes 131 fC from vtop per edge and the down cell 144 fC, against 147 fC and 118 fC before, and the current testbench gives 148.1 uA at tt with every word read back (development run of 2026-12-21). The up cell gained from its drives moving closer together, since its latch node no longer has to be pulled the last part of the way up through the latch PMOS. The down cell lost some of that, because its wider drive inverters run from vtop.
+
+These are the attempts on this row so far:
+
+| attempt | top-rail current at tt (uA) | run |
+|---|---|---|
+| column periphery, replica and controller cuts, with the first crossing cell | 154.6 | development run of 2026-12-21 |
+| crossing of stress attempt 4 and three small cuts, schematic cells with estimated wire loads | 119.8, met | development run of 2026-12-21 |
+| the same cells drawn and extracted | 152.2 | CI run of 2026-12-21 |
+| drawn cells resized for their wiring | 148.1 | development run of 2026-12-21 |
+
+The excess over the schematic lies in the crossings' wiring, about 28 uA. The wiring-scaling runs in the crossing layout note put a layout with half the wiring at about 108 fC and 75 fC per edge, which would still leave the row about 10 uA over, so the other lines of the budget (row decoder 26.6 uA, column periphery 34.0 uA) must also come down.
