@@ -13,7 +13,8 @@ XQ3P input_b sense vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 XQ3N input_b sense vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XQ3P
 
 * Drive both sides
-* As in the up cell, drive_pos is taken from sense through a small inverter.
+* As in the up cell, drive_pos is taken from sense through an inverter of its
+* own.
 XSBP sense_b sense vtop vtop sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives only the XI2 gates, wide as in the up cell
 XSBN sense_b sense vmid vmid sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ balanced edges
 XI1P drive_neg sense vtop vtop sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as in the up cell

@@ -14,10 +14,11 @@ XQ3N input_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 XQ3P input_b sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XQ3N
 
 * Drive both sides
-* drive_pos is taken from sense through a small inverter, not from drive_neg, so
-* that it lags drive_neg by one light stage. While one drive waits for the other,
-* the falling latch node is held up by its latch PMOS and lags its drive past the
-* shield's span. input_b itself is not squared for slow input edges.
+* drive_pos is taken from sense through an inverter of its own, not from
+* drive_neg, so that it lags drive_neg by one lightly loaded stage. While one
+* drive waits for the other, the falling latch node is held up by its latch PMOS
+* and lags its drive past the shield's span. input_b itself is not squared for
+* slow input edges.
 XSBN sense_b sense vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives only the XI2 gates, wide to keep drive_pos close behind drive_neg
 XSBP sense_b sense vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ balanced edges
 XI1N drive_neg sense vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ a little stronger than XI2, takes back part of the XSB stage

@@ -32,36 +32,26 @@ A cycle works as follows. The controller registers row, col and wr at the rising
 
 ## Results
 
-The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-21, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. That run had the drawn crossing cells before their resize for the drawn wiring. The resized cells are described after the table.
+The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-21 with the crossing cells resized for their drawn wiring, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. That run ended in SIGNOFF FAIL, because the ripple testbench at ss had not finished after its 30 minutes. Every other row matched signoff/pending. The ripple testbench now has 60 minutes. A run of its own at ss, started after the CI run on an otherwise idle machine, had not finished after 24 minutes when these results were written, so the row has no figure with the resized cells (8.5% in the CI run before the resize).
 
 | row | limit | tt | ss | ff | sf | fs | status | run |
 |---|---|---|---|---|---|---|---|---|
 | function_typical, bit errors of 16 words written then read | 0 | 0 | | | | | met | CI run |
 | function, the same at every corner | 0 | 0 | 0 | 0 | 0 | 0 | met | CI run |
-| read_access, clock to dout, stacked (ns) | at most 8 | 4.99 | 8.14 | 4.31 | 7.96 | 4.96 | missed at ss, pending | CI run |
-| bitline_differential at sense enable (mV) | at least 120 | 256 | 256 | 233 | 280 | 218 | met | CI run |
-| flat_access, clock to dout, flat (ns), stretch | at most 4 | 7.09 | 13.61 | no value | 13.16 | 6.88 | missed | CI run |
-| ripple_access, change with 100 mV ripple (%) | at most 15 | | 8.5 | | | | met | CI run |
-| checkerboard, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 24 | 0, 0 | 0, 0 | missed at ff flat, pending | CI run |
+| read_access, clock to dout, stacked (ns) | at most 8 | 4.76 | 7.89 | 4.11 | 7.23 | 4.78 | met | CI run |
+| bitline_differential at sense enable (mV) | at least 120 | 256 | 261 | 235 | 278 | 218 | met | CI run |
+| flat_access, clock to dout, flat (ns), stretch | at most 4 | 6.81 | 13.00 | 5.53 | 12.51 | 6.60 | missed | CI run |
+| ripple_access, change with 100 mV ripple (%) | at most 15 | | no value | | | | not measured | CI run |
+| checkerboard, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | CI run |
 | sense_offset_sigma, 100 samples (mV) | at most 10 | 6.27 | | | | | met | CI run |
-| terminal_voltage, worst terminal pair (V) | at most 1.98 | 1.988 | 1.876 | 1.986 | 1.956 | 1.982 | missed, pending | CI run |
-| stress_readback, bit errors after the mode changes | 0 | 4 | 4 | 6 | 4 | 4 | missed, pending | CI run |
+| terminal_voltage, worst terminal pair (V) | at most 1.98 | 1.978 | 1.836 | 1.961 | 2.005 | 1.946 | missed at sf, pending | CI run |
+| stress_readback, bit errors after the mode changes | 0 | 4 | 4 | 4 | 4 | 4 | missed, pending | CI run |
 | startup, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | CI run |
-| top_rail_current (uA) | at most 120 | 152.2 | | | | | missed, pending | CI run |
+| top_rail_current (uA) | at most 120 | 148.1 | | | | | missed, pending | CI run |
 | model_agreement, read_failure | | | | | | | not built, pending | none |
 | logic_bench, logic_reset, flow rows | | | | | | | not built, pending | none |
 
-The flat read at ff has no value because its data comes too late: with the drawn crossing cells, the column selects settle 0.31 ns after the wordline enable in flat mode at ff, and the same fault gives the 24 wrong bits of the flat checkerboard there. The access testbench also prints the clock-to-act time, 0.21 ns at tt and 0.33 ns at ss against the 1.0 ns budget, and the margin from the last static crossing to the wordline enable, 0.62 ns at tt and 0.46 ns at ff stacked.
-
-Before the crossing cells were drawn, their schematics with estimated wire loads gave 5.65 ns of read access at ss and 119.8 uA of top-rail current at tt (development runs of 2026-12-21). The drawn cells carry 10 to 34 times the wiring that was estimated on their key nets. They were then resized for that wiring (doc/notes/crossing-layout.md). With the resized cells, development runs of 2026-12-21 gave these figures for the rows that the resize moves:
-
-| row | limit | resized cells | corner |
-|---|---|---|---|
-| read_access (ns) | at most 8 | 7.89, 7.23 | ss, sf |
-| checkerboard, flat, bit errors | 0 | 0 | ff |
-| terminal_voltage (V) | at most 1.98 | 1.978, 1.961, 2.005, 1.946 | tt, ff, sf, fs |
-| stress_readback, bit errors | 0 | 4 at each | tt, ff, sf, fs |
-| top_rail_current (uA) | at most 120 | 148.1 | tt |
+Before the crossing cells were drawn, their schematics with estimated wire loads gave 5.65 ns of read access at ss and 119.8 uA of top-rail current at tt (development runs of 2026-12-21). The drawn cells carry several times the wiring that was estimated on their key nets, and were resized for it (doc/notes/crossing-layout.md). The top-rail current and the terminal voltage at sf are still open with the resized cells, and the read-back after a mode change with every cell so far.
 
 ## The crossing pair
 
@@ -71,13 +61,13 @@ layout/crossing.py draws one up and one down crossing cell device by device with
 
 | check | ls_up | ls_dn | run |
 |---|---|---|---|
-| DRC, KLayout deck and Magic full rules | clean | clean | development run of 2026-12-21 |
-| LVS | 54 devices, 10 ports match | 55 devices, 10 ports match | development run of 2026-12-21 |
-| area (um2) | 1994 | 2688 | development run of 2026-12-21 |
-| extracted wiring (fF) | 247 | 253 | development run of 2026-12-21 |
-| shield well tied to vss (planted fault) | caught by LVS | | CI run, cells before the resize |
+| DRC, KLayout deck and Magic full rules | clean | clean | CI run |
+| LVS | 54 devices, 10 ports match | 55 devices, 10 ports match | CI run |
+| area (um2) | 1994 | 2688 | CI run |
+| extracted wiring (fF) | 247 | 253 | CI run |
+| shield well tied to vss (planted fault) | caught by LVS | | CI run |
 
-Its row, crossing_terminal_v, runs the crossing testbench on the extracted pair with ideal mode selects, and gives 1.967 V at tt, 1.804 V at ss, 1.971 V at ff, 1.812 V at sf and 1.961 V at fs against 1.98 V (development runs of 2026-12-21). The own rows of the crossing testbenches in signoff/stacksram.toml run the same cells with the mode detector (development runs of 2026-12-21):
+Its row, crossing_terminal_v, runs the crossing testbench on the extracted pair with ideal mode selects, and gives 1.967 V at tt, 1.804 V at ss, 1.971 V at ff, 1.812 V at sf and 1.961 V at fs against 1.98 V (CI run; signoff/crossing.toml ends in SIGNOFF PASS). The own rows of the crossing testbenches in signoff/stacksram.toml run the same cells with the mode detector (CI run):
 
 | own row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -109,26 +99,26 @@ make check
 
 ## Run cost
 
-The cost of the whole macro is set by two things. ngspice reads the macro's MOS (3298 with the drawn crossing cells) in about 70 s, because each kit MOS carries its own copies of 48 binned model cards (CI run of 2026-12-20), and each run needs about 2.8 GB (2.85 GB for the access run at ss, measured by hand on 2026-12-21), which limits CI to seven parallel runs. Each ngspice run is single-threaded, so its wall time equals its CPU time (1238 s of user time against 1245 s of wall time in a development run of the function testbench at tt, measured with /usr/bin/time).
+The cost of the whole macro is set by two things. ngspice reads the macro's MOS (3330 with the resized drawn crossing cells) in about 70 s, because each kit MOS carries its own copies of 48 binned model cards (CI run of 2026-12-20), and each run needs about 2.8 GB (2.85 GB for the access run at ss, measured by hand on 2026-12-21), which limits CI to seven parallel runs. Each ngspice run is single-threaded, so its wall time equals its CPU time (1238 s of user time against 1245 s of wall time in a development run of the function testbench at tt, measured with /usr/bin/time).
 
 | testbench | simulated | runs | wall time of one run (s) | all runs (CPU min) |
 |---|---|---|---|---|
-| function | 34 cycles | 5 | 1068 to 1704 | 111 |
-| checker | 34 cycles | 10 | 968 to 1503 | 200 |
-| access | 6 cycles | 5 | 232 to 714 | 38 |
-| access_flat | 6 cycles | 5 | 258 to 342 | 25 |
-| stress | 11 cycles and 2 ramps of 0.5 us | 5 | 554 to 964 | 60 |
-| startup | 2 cycles and a ramp | 10 | 100 to 128 | 20 |
-| ripple | 22 cycles | 1 | 1315 | 22 |
-| current | 12 cycles | 1 | 448 | 8 |
-| offset | one resolve | 100 | 2 to 5 | 6 |
-| crossing | two pairs, 1225 ns with 2 ramps | 5 | 24 to 28 | 2 |
-| crossing_flat | one pair, 250 ns | 5 | 5 to 7 | 0.5 |
-| crossing_edge | one pair, one edge each way | 35 | 1 to 57 | 7 |
-| crossing_mismatch | one pair, 280 ns | 10 | 4 to 6 | 1 |
-| crossing_pair (signoff/crossing.toml) | two drawn pairs, 1225 ns with 2 ramps | 5 | 46 to 53 | 4 |
+| function | 34 cycles | 5 | 1487 to 2391 | 165 |
+| checker | 34 cycles | 10 | 1358 to 2089 | 275 |
+| access | 6 cycles | 5 | 405 to 1283 | 68 |
+| access_flat | 6 cycles | 5 | 365 to 603 | 41 |
+| stress | 11 cycles and 2 ramps of 0.5 us | 5 | 711 to 1452 | 91 |
+| startup | 2 cycles and a ramp | 10 | 155 to 190 | 29 |
+| ripple | 22 cycles | 1 | over 1800, stopped | over 30 |
+| current | 12 cycles | 1 | 831 | 14 |
+| offset | one resolve | 100 | 3 to 6 | 8 |
+| crossing | two pairs, 1225 ns with 2 ramps | 5 | 55 to 67 | 5 |
+| crossing_flat | one pair, 250 ns | 5 | 8 to 12 | 1 |
+| crossing_edge | one pair, one edge each way | 35 | 2 to 78 | 10 |
+| crossing_mismatch | one pair, 280 ns | 10 | 7 to 9 | 1 |
+| crossing_pair (signoff/crossing.toml) | two drawn pairs, 1225 ns with 2 ramps | 5 | 65 to 69 | 6 |
 
-Figures are from the CI run. The whole `.ci/run` took 4538 s (76 minutes) on 8 cores, with `signoff run -j 5` for the crossing pair and `signoff run -j 7` for the macro, against the aim of 100 minutes. Nothing was dropped to shorten it. The checker and function testbenches hold the cycles their rows name, and together take 62% of the CPU. The access run at ss took 714 s, so the access testbenches now have a 30-minute limit.
+Figures are from the CI run of 2026-12-21 with the resized crossing cells. The whole `.ci/run` took 6884 s (115 minutes) and 741 CPU minutes on 8 cores, with `signoff run -j 5` for the crossing pair and `signoff run -j 7` for the macro, against the aim of 100 minutes, and it ended when the ripple run at ss reached its 30-minute limit. The same testbenches took 30 to 50% longer than in the CI run before the resize (4538 s in all), the small crossing testbenches as much as the macro ones, and the function run at ss came within 9 s of its 40-minute limit. The cause of the slowdown was not found: the resize adds four devices and one net to each crossing cell, and this machine was not the one of the earlier run. The ripple testbench now has 60 minutes. The cycles of the function and checker testbenches, which take 59% of the CPU, must come down before the whole run is back under 100 minutes.
 
 ## Open items
 

@@ -121,7 +121,7 @@ Each change below was first tried on the extracted netlist of the drawn pair, wi
 
 Larger latch capacitors raise the coupling ratio but slow the correction of a latch started wrong while stacked, which at ss is done by the shield-gated pull-down against the capacitor. Before that correction ends, the first edge drives the latch node far past vmid (2.43 V on the latch PMOS with 11 um capacitors). Wider pull-downs bring the correction back under 10 ns, at some cost in top-rail charge, because they conduct for a moment in every rising edge before the shield node follows.
 
-The last row was drawn and met the stacked row at every corner, but the transition sweep then gave 2.091 V at tt with a 100 ns input edge (crossing_edge testbench, development run of 2026-12-21), on the down cell's shield PMOS, drain-source. input_b is the node that the input follows, and for a slow input it drifts by about 1 V before the feedback snaps it, so a drive inverter on input_b makes a slow edge. drive_pos is now taken from sense, which the loop squares, through a small inverter (XSB, 0.84/1.68 um) that drives only the XI2 gates. drive_pos then lags drive_neg by that light stage instead of by the loaded drive inverter. These variants were run on the extracted netlist of the drawn last row, crossing_pair at tt, ff and fs and crossing_edge at those corners with 10, 30 and 100 ns edges (development runs of 2026-12-21):
+The last row was drawn and met the stacked row at every corner, but the transition sweep then gave 2.091 V at tt with a 100 ns input edge (crossing_edge testbench, development run of 2026-12-21), on the down cell's shield PMOS, drain-source. input_b is the node that the input follows, and for a slow input it drifts by about 1 V before the feedback snaps it, so a drive inverter on input_b makes a slow edge. drive_pos is now taken from sense, which the loop squares, through an inverter of its own (XSB) that drives only the XI2 gates. drive_pos then lags drive_neg by that light stage instead of by the loaded drive inverter. These variants were run on the extracted netlist of the drawn last row, crossing_pair at tt, ff and fs and crossing_edge at those corners with 10, 30 and 100 ns edges (development runs of 2026-12-21):
 
 | XSB (um) | XI1 (um) | worst pair, tt, ff, fs (V) | worst transition (V) |
 |---|---|---|---|
@@ -153,4 +153,4 @@ A latch started wrong while stacked is corrected in 9.5 ns (ls_up) and 4.2 ns (l
 
 ## What is open
 
-The stacked row of the drawn pair is met at every corner with 9 mV to 19 mV in hand at tt, ff and fs, and the transition sweep misses by 2 mV in one case of 35 (1.982 V at tt, 100 ns edge). The cells still carry several times the wiring that was estimated before they were drawn, and the table above shows what that costs. A layout with half the wiring would take about 40 fC less from vtop on each edge and give about 40 mV more margin. Drawing each domain's NMOS and PMOS facing each other across a short channel, gates aligned, and letting nets with short spans share tracks, would shorten the input-stage, drive and output nets. The latch and shield nets must still reach the hot wells, which keep 4.5 um from every deep n-well.
+The stacked row of the drawn pair is met at every corner with 9 mV to 19 mV in hand at tt, ff and fs, and the transition sweep misses by 2 mV in one case of 35 (1.982 V at tt, 100 ns edge). In that case the down cell's drive_pos rises 70 mV over vtop as its latch node settles, while the latch node stands 50 mV short of vdd, and the shield-gated pull-up XDP takes the sum gate-source. On the extracted netlist, a wider XSB (1.68/3.36 um), a narrower XI1 (1/2 um) or narrower pull-ups (0.42 um) in the down cell gave 1.985 V, 1.984 V and 1.991 V, and a wider XI2 (1.5/3 um) 1.990 V (development runs of 2026-12-21). The cells still carry several times the wiring that was estimated before they were drawn, and the table above shows what that costs. A layout with half the wiring would take about 40 fC less from vtop on each edge and give about 40 mV more margin. Drawing each domain's NMOS and PMOS facing each other across a short channel, gates aligned, and letting nets with short spans share tracks, would shorten the input-stage, drive and output nets. The latch and shield nets must still reach the hot wells, which keep 4.5 um from every deep n-well.

@@ -107,8 +107,9 @@ With the drawn cells resized for their wiring (doc/notes/crossing-layout.md), th
 | corner | worst (V) | device | pair | moment |
 |---|---|---|---|---|
 | tt | 1.978 | shield PMOS XSP of the dout0 and dout2 down crossings | drain-source | 64.4 ns |
+| ss | 1.836 | latch NMOS of the bit 0 and bit 3 sense amplifiers | drain-source | 1590.9 ns |
 | ff | 1.961 | shield PMOS XSP of the dout2 down crossing | drain-source | 63.8 ns |
 | sf | 2.005 | output PMOS XOP of the act up crossing | drain-gate | 848.4 ns, flat |
 | fs | 1.946 | shield PMOS XSP of the dout0 down crossing | drain-source | 64.4 ns |
 
-The ss run was not finished when these figures were taken. At tt the macro's mid-rail stands about 60 mV over VDD while the data are read, so each ls_dn shield rests at 1.86 V across drain-source before its drive rises, and a lag of its latch node of only 0.12 V reaches the limit. At sf the act crossing misses in flat mode. After the change to flat, the high latch node of that crossing stood near mid-rail (0.8 V to 1.0 V) while its 0.42 um latch PMOS recharged the 165 fF capacitor, and the next falling drive coupled it to 0.38 V below vmid, which put 2.005 V between the output PMOS's drain and gate. The act crossing switches on every cycle, so its capacitor never settles between flat edges. The read-back still misses 4 bits at each of these corners, from the access taken during the change to flat.
+The ss figure is from the CI run of 2026-12-21, which gave the same figures as these runs at the other corners. At tt the macro's mid-rail stands about 60 mV over VDD while the data are read, so each ls_dn shield rests at 1.86 V across drain-source before its drive rises, and a lag of its latch node of only 0.12 V reaches the limit. At sf the act crossing misses in flat mode. After the change to flat, the high latch node of that crossing stood near mid-rail (0.8 V to 1.0 V) while its 0.42 um latch PMOS recharged the 165 fF capacitor, and the next falling drive coupled it to 0.38 V below vmid, which put 2.005 V between the output PMOS's drain and gate. The act crossing switches on every cycle, so its capacitor never settles between flat edges. The read-back still misses 4 bits at each of these corners, from the access taken during the change to flat.
