@@ -8,15 +8,15 @@ StackSRAM mid-rail ripple testbench
 .include $ROOT/benches/initial_state.spice
 
 * Supplies, stacked
-* The regulator model is clean until 260 ns, then carries 100 mV peak-to-peak
-* at 5 MHz on the mid-rail, so the ten reads from 260 ns to 440 ns step
+* The regulator model is clean until 160 ns, then carries 100 mV peak-to-peak
+* at 5 MHz on the mid-rail, so the ten reads from 160 ns to 340 ns step
 * through one ripple period. d_cosim does not survive a reset, so both parts
 * share one transient.
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 Vtop vtop 0 {vtop}
 Vreg vreg_dc 0 {vdd}
-Vripple vreg vreg_dc sin(0 50m 5meg 260n)
+Vripple vreg vreg_dc sin(0 50m 5meg 160n)
 Rreg vreg vmid 100
 
 * Pattern
@@ -25,15 +25,16 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 
 .control
 save v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(clk) v(vmid) v(vreg)
-tran 1n 462n
+tran 1n 362n
 write ripple.raw
 let bottom = v(vdd)[0] / 2
 
-* Slowest access of every bit on the clean reads from 80 ns to 240 ns
+* Slowest access of every bit on the clean reads from 80 ns to 140 ns, two of
+* each word, so every output bit is timed rising and falling
 * A measure that fails keeps the 1 s set before it, so the figure cannot pass quietly.
 let clean = 0
 let edge = 80e-9
-while edge < 250e-9
+while edge < 150e-9
   let from = edge - 1e-9
   let clk_at = 1
   let d0 = 1
@@ -52,7 +53,7 @@ end
 * Largest departure from it over the ripple period, either way
 let rippled = 0
 let departure = 0
-while edge < 450e-9
+while edge < 350e-9
   let from = edge - 1e-9
   let clk_at = 1
   let d0 = 1

@@ -175,10 +175,15 @@ last column.
    * - D4
      - sf, stress testbench: the operating point puts vmid near 3.1 V at 0 ns.
      - serious
-     - Every macro testbench starts from initial conditions on every latch
-       (mode detector, crossings, sense-amplifier hold latches, replica and
-       array cells), and its post step fails when a rail at 0 s is more than
-       50 mV off its source.
+     - Every macro testbench starts from a held state on every latch (mode
+       detector, crossings, sense-amplifier hold latches, replica and array
+       cells), and its post step fails when a rail at 0 s is more than 50 mV
+       off its source. The replica's twelve load cells were missed at first and
+       the operating point left them balanced at 2.49 V at tt; they now start
+       at 0 like the array cells. The state is held by conductances that are
+       released over the first 10 ps, which cost far less operating-point time
+       than .ic lines (Transient options of the macro testbenches, The
+       operating point).
      - every macro testbench (stacksram.rails); the stress testbench at sf
        started with vmid 0.1 mV off its source
    * - D5

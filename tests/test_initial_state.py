@@ -15,7 +15,7 @@ def test_committed_file_matches_its_generator():
 
 def test_every_array_cell_starts_at_zero():
     text = initial_state.deck_text()
-    cells = re.findall(r"v\((xmacro\.xarray\.xbit\d\.xcell\d_\d+)\.q\)=\{start_mid\} v\(\1\.qb\)=\{start_top\}", text)
+    cells = re.findall(r"^Bhold\d+ (xmacro\.xarray\.xbit\d\.xcell\d_\d+)\.q 0 i = v\(start_hold\) \* \(v\(\1\.q\) - \{start_mid\}\)", text, re.M)
     assert len(set(cells)) == 256
 
 
@@ -33,3 +33,21 @@ def test_named_cells_exist_in_the_macro():
             match = [tokens for tokens in lines if tokens[0] == part]
             assert match, f"{part} is not an instance of {model}"
             model = [token for token in match[0][1:] if "=" not in token][-1]
+
+
+def test_every_replica_load_cell_starts_at_zero():
+    # The load cells of the replica column are free latches like the array cells
+    text = initial_state.deck_text()
+    cells = re.findall(r"^Bhold\d+ xmacro\.xarray\.xreplica\.xoff(\d+)\.q 0 i = v\(start_hold\) \* \(v\(\S+\) - \{start_mid\}\)", text, re.M)
+    assert sorted(int(row) for row in cells) == list(range(4, 16))
+
+
+def test_one_node_of_each_pair_is_held():
+    # Each hold ties the node that it names, once, and no .ic line is left
+    text = initial_state.deck_text()
+    assert not re.search(r"^\.ic", text, re.M)
+    holds = re.findall(r"^(Bhold\d+) (\S+) 0 i = v\(start_hold\) \* \(v\((\S+)\) - ", text, re.M)
+    assert len(holds) == 340
+    assert all(node == sensed for _, node, sensed in holds)
+    assert len({name for name, _, _ in holds}) == len(holds)
+    assert len({node for _, node, _ in holds}) == len(holds)

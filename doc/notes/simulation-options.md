@@ -25,3 +25,21 @@ Device bypass skips the evaluation of the large decoupling MOS, whose voltage mo
 ## Bypass and the stress testbench
 
 The stress testbench runs with bypass. It was compared once with a copy of the same deck without bypass, both at tt on the macro with the crossing cells of stress attempt 2 (development runs of 2026-12-21). The worst device and its moment were the same in both, a low-predecoder NAND3 NMOS at 41.8 ns, and the peak was 2.1415 V with bypass against 2.1443 V without. Every word read back in both runs. Bypass therefore reads the peak about 3 mV low, which matters only for a figure within 3 mV of the 1.98 V limit, and the testbench keeps it.
+
+## The operating point
+
+The CI run of 2026-12-21 took 115 minutes on 8 cores. A 200 ns function run at tt with `rusage all` (development run of 2026-12-21) spent 411 s on the operating point and 385 s on the transient. The operating point needed 486 Newton iterations (the direct iteration failed after 100, then dynamic gmin stepping), at 0.7 s each, against 0.05 s for a transient iteration. `perf` put 85 % of the operating point's time in one tight loop: for every node with an `.ic`, ngspice zeroes that node's row by looking up every node of the circuit in the matrix, at every operating-point iteration, and the testbenches held 680 nodes (both nodes of every latch) in a circuit of 17,881 equations. Operating-point runs alone (the function deck stopped at 2 ns), development runs of 2026-12-21:
+
+| variant | tt | ss | node voltages against .ic on both nodes |
+|---|---|---|---|
+| .ic on both nodes of every pair (as in CI) | 389 s, gmin stepping | over 9 min, not waited for | reference |
+| itl1 = 400 | 103 s, 105 iterations | gmin stepping after 400 | replica load cells at 1.8/3.6 V instead of balanced at 2.49 V |
+| .ic on one node of each pair | 194 s | 590 s | same within 1 mV |
+| .nodeset in place of .ic | 264 s | 228 s | replica load cells balanced or flipped |
+| no iteration, no gmin or source stepping (transient op) | | 159 s | wrong: the pattern sources ran 10 us ahead, every pin at 1.62 V |
+| 100 uA pulls on the cells | 121 s | not waited for | cells 0.1 V below vmid |
+| holds of 1 S released over the first 10 ps | 56 s (3 s in the operating point) | 75 s (23 s in it) | same within 1 mV |
+
+The testbenches now hold one node of each pair with a behavioural source of 1 S to its starting level, multiplied by a control voltage that is 1 V through the operating point and falls to 0 over the first 10 ps, when the held nodes are already at their levels. The operating point then costs seconds at every corner and finds the same state.
+
+The comparison also showed that the replica's twelve load cells had no initial state and started balanced at 2.49 V at tt; they now start at 0 like the array cells.
