@@ -32,19 +32,19 @@ A cycle works as follows. The controller registers row, col and wr at the rising
 
 ## Results
 
-The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-21 with the crossing cells resized for their drawn wiring, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. That run ended in SIGNOFF FAIL, because the ripple testbench at ss had not finished after its 30 minutes. Every other row matched signoff/pending. The ripple testbench now has 60 minutes. A run of its own at ss, started after the CI run on an otherwise idle machine, had not finished after 24 minutes when these results were written, so the row has no figure with the resized cells (8.5% in the CI run before the resize).
+The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-21, with the testbenches' starting state held by released conductances and the shortened ripple testbench, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. signoff/crossing.toml ended in SIGNOFF PASS and signoff/stacksram.toml in SIGNOFF OPEN: every row that failed is listed in signoff/pending.
 
 | row | limit | tt | ss | ff | sf | fs | status | run |
 |---|---|---|---|---|---|---|---|---|
 | function_typical, bit errors of 16 words written then read | 0 | 0 | | | | | met | CI run |
 | function, the same at every corner | 0 | 0 | 0 | 0 | 0 | 0 | met | CI run |
-| read_access, clock to dout, stacked (ns) | at most 8 | 4.76 | 7.89 | 4.11 | 7.23 | 4.78 | met | CI run |
-| bitline_differential at sense enable (mV) | at least 120 | 256 | 261 | 235 | 278 | 218 | met | CI run |
-| flat_access, clock to dout, flat (ns), stretch | at most 4 | 6.81 | 13.00 | 5.53 | 12.51 | 6.60 | missed | CI run |
-| ripple_access, change with 100 mV ripple (%) | at most 15 | | no value | | | | not measured | CI run |
+| read_access, clock to dout, stacked (ns) | at most 8 | 4.76 | 7.87 | 4.11 | 7.25 | 4.78 | met | CI run |
+| bitline_differential at sense enable (mV) | at least 120 | 256 | 260 | 234 | 277 | 218 | met | CI run |
+| flat_access, clock to dout, flat (ns), stretch | at most 4 | 6.81 | 13.00 | 5.53 | 12.51 | 6.59 | missed | CI run |
+| ripple_access, change with 100 mV ripple (%) | at most 15 | | 10.8 | | | | met | CI run |
 | checkerboard, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | CI run |
 | sense_offset_sigma, 100 samples (mV) | at most 10 | 6.27 | | | | | met | CI run |
-| terminal_voltage, worst terminal pair (V) | at most 1.98 | 1.978 | 1.836 | 1.961 | 2.005 | 1.946 | missed at sf, pending | CI run |
+| terminal_voltage, worst terminal pair (V) | at most 1.98 | 1.977 | 1.835 | 1.962 | 2.005 | 1.945 | missed at sf, pending | CI run |
 | stress_readback, bit errors after the mode changes | 0 | 4 | 4 | 4 | 4 | 4 | missed, pending | CI run |
 | startup, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | CI run |
 | top_rail_current (uA) | at most 120 | 148.1 | | | | | missed, pending | CI run |
@@ -99,27 +99,27 @@ make check
 
 ## Run cost
 
-The cost of the whole macro is set by two things. ngspice reads the macro's MOS (3330 with the resized drawn crossing cells) in about 70 s, because each kit MOS carries its own copies of 48 binned model cards (CI run of 2026-12-20), and each run needs about 2.8 GB (2.85 GB for the access run at ss, measured by hand on 2026-12-21), which limits CI to seven parallel runs. Each ngspice run is single-threaded, so its wall time equals its CPU time (1238 s of user time against 1245 s of wall time in a development run of the function testbench at tt, measured with /usr/bin/time).
+The cost of the whole macro is set by two things. ngspice reads the macro's MOS (3330 with the resized drawn crossing cells) in about 70 s, because each kit MOS carries its own copies of 48 binned model cards (CI run of 2026-12-20), and each run needs about 2.8 GB (2.85 GB for the access run at ss, measured by hand on 2026-12-21), which limits CI to seven parallel runs. Each ngspice run is single-threaded, so its wall time equals its CPU time (1238 s of user time against 1245 s of wall time in a development run of the function testbench at tt, measured with /usr/bin/time). Until the CI run below, the operating point cost another 5 to 15 minutes of every macro run, because ngspice scans the whole matrix for every .ic node at every operating-point iteration; the starting state is now held by conductances that are released in the first 10 ps, and the operating point takes seconds (Transient options of the macro testbenches, The operating point).
 
 | testbench | simulated | runs | wall time of one run (s) | all runs (CPU min) |
 |---|---|---|---|---|
-| function | 34 cycles | 5 | 1487 to 2391 | 165 |
-| checker | 34 cycles | 10 | 1358 to 2089 | 275 |
-| access | 6 cycles | 5 | 405 to 1283 | 68 |
-| access_flat | 6 cycles | 5 | 365 to 603 | 41 |
-| stress | 11 cycles and 2 ramps of 0.5 us | 5 | 711 to 1452 | 91 |
-| startup | 2 cycles and a ramp | 10 | 155 to 190 | 29 |
-| ripple | 22 cycles | 1 | over 1800, stopped | over 30 |
-| current | 12 cycles | 1 | 831 | 14 |
-| offset | one resolve | 100 | 3 to 6 | 8 |
-| crossing | two pairs, 1225 ns with 2 ramps | 5 | 55 to 67 | 5 |
-| crossing_flat | one pair, 250 ns | 5 | 8 to 12 | 1 |
-| crossing_edge | one pair, one edge each way | 35 | 2 to 78 | 10 |
-| crossing_mismatch | one pair, 280 ns | 10 | 7 to 9 | 1 |
-| crossing_pair (signoff/crossing.toml) | two drawn pairs, 1225 ns with 2 ramps | 5 | 65 to 69 | 6 |
+| function | 34 cycles | 5 | 1470 to 1686 | 130 |
+| checker | 34 cycles | 10 | 1334 to 1564 | 241 |
+| access | 6 cycles | 5 | 290 to 345 | 26 |
+| access_flat | 6 cycles | 5 | 303 to 333 | 26 |
+| stress | 11 cycles and 2 ramps of 0.5 us | 5 | 663 to 770 | 60 |
+| startup | 2 cycles and a ramp | 10 | 142 to 186 | 28 |
+| ripple | 17 cycles | 1 | 920 | 15 |
+| current | 12 cycles | 1 | 622 | 10 |
+| offset | one resolve | 100 | 3 to 6 | 7 |
+| crossing | two pairs, 1225 ns with 2 ramps | 5 | 52 to 69 | 5 |
+| crossing_flat | one pair, 250 ns | 5 | 10 to 12 | 1 |
+| crossing_edge | one pair, one edge each way | 35 | 2 to 89 | 11 |
+| crossing_mismatch | one pair, 280 ns | 10 | 6 to 9 | 1 |
+| crossing_pair (signoff/crossing.toml) | two drawn pairs, 1225 ns with 2 ramps | 5 | 59 to 68 | 5 |
 
-Figures are from the CI run of 2026-12-21 with the resized crossing cells. The whole `.ci/run` took 6884 s (115 minutes) and 741 CPU minutes on 8 cores, with `signoff run -j 5` for the crossing pair and `signoff run -j 7` for the macro, against the aim of 100 minutes, and it ended when the ripple run at ss reached its 30-minute limit. The same testbenches took 30 to 50% longer than in the CI run before the resize (4538 s in all), the small crossing testbenches as much as the macro ones, and the function run at ss came within 9 s of its 40-minute limit. The cause of the slowdown was not found: the resize adds four devices and one net to each crossing cell, and this machine was not the one of the earlier run. The ripple testbench now has 60 minutes. The cycles of the function and checker testbenches, which take 59% of the CPU, must come down before the whole run is back under 100 minutes.
+Figures are from the CI run of 2026-12-21 described under Results. The whole `.ci/run` took 5218 s (87 minutes) and about 568 CPU minutes on 8 cores, with `signoff run -j 5` for the crossing pair and `signoff run -j 7` for the macro, against the aim of 100 minutes. The CI run before it, with .ic lines and the 22-cycle ripple testbench, took 6884 s and 741 CPU minutes and ended when the ripple run at ss reached its 30-minute limit. The checker testbench now takes 42% of the CPU: it holds the 32 operations that its row names (the checkerboard and its inverse written and read on rows 0 and 15) and two cycles around them.
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason. Design failures and their fixes are kept as notes under doc/notes, and the design review of the architecture is in doc/design_review.rst.
+Everything that is not met or not built yet is listed in signoff/pending with its reason. `make corners` runs the crossing, offset, access and start-up testbenches outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors); its last run, with the drawn crossing cells, missed read_access at ss with low resistors and capacitors (8.18 ns) and crossing_terminal_v at ss, 1.80 V, -40 C (1.988 V), and both stand in signoff/pending (Corner crossings, Results with the drawn crossing cells). Design failures and their fixes are kept as notes under doc/notes, and the design review of the architecture is in doc/design_review.rst.

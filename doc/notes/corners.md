@@ -32,3 +32,28 @@ Development run of `make corners` on 2026-12-21 at the commit that first read th
 Every block keeps working at every crossing. The two crossing rows that miss here miss at the sign-off corners too and stand in signoff/pending: the correction of a latch started wrong in flat mode kicks the ls_up drive past its rail at 1.80 V (2.058 V at ff_rc_high, the design review's F3), and the outputs leave their level while the two detector halves disagree in a mode change (the mode detector notes). No new own row was needed. The flat access stretch row misses at the slow corners as it does in CI.
 
 The ripple, checkerboard, function, stress and current testbenches were not run at these corners. Each takes 5 to 25 minutes of CPU a corner on the whole macro.
+
+## Results with the drawn crossing cells
+
+Development run of `make corners` on 2026-12-21 at the commit of the CI run described in the README (crossing cells from their extracted layouts, resized for their wiring, and the testbenches' starting state held by released conductances). It took about 25 minutes on 8 cores. The make target ends with an error, because signoff sim exits non-zero when a row misses.
+
+| row | ss | ff_low_hot | ss_rc_low | ff_rc_high | ss_high_cold | limit |
+|---|---|---|---|---|---|---|
+| read_access (ns) | 7.87 | 4.93 | 8.18 | 4.08 | 5.72 | at most 8 |
+| bitline_differential (mV) | 260 | 213 | 262 | 233 | 282 | at least 120 |
+| flat_access (ns), stretch | 13.00 | 6.88 | 13.13 | 5.53 | 8.99 | at most 4 |
+| sense_offset_sigma (mV), 100 samples | 5.43 | 5.93 | 5.43 | 6.04 | 5.84 | at most 10 |
+| startup, bit errors, stacked and flat | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| crossing_terminal_v (V) | 1.805 | 1.781 | 1.833 | 1.948 | 1.988 | at most 1.98 |
+| crossing_edge_terminal_v (V), worst edge | 1.802 | 1.788 | 1.833 | 1.956 | 1.987 | at most 1.98 |
+| crossing_flat_terminal_v (V) | 1.764 | 1.792 | 1.760 | 2.006 | 1.978 | at most 1.98 |
+| crossing_mode_change, outputs off their level | 2 | 4 | 2 | 4 | 2 | 0 |
+| crossing flips, outputs, wrong starts, edge errors | 0 | 0 | 0 | 0 | 0 | 0 |
+
+
+Two rows miss here that are met at the sign-off corners, and both stand in signoff/pending as own items:
+
+- read_access is 8.18 ns at ss_rc_low against 7.87 ns at ss. Sense enable comes within 0.03 ns of its time at ss, and the extra 0.26 ns to 0.30 ns lies between sense enable and dout, on the path through the sense amplifier's hold latch, the down crossing and the pin buffer. The down crossing's latch is moved by its coupling capacitors, which are smallest at low capacitance; that this is the cause is likely but was not checked. Not mended yet.
+- crossing_terminal_v is 1.988 V at ss_high_cold, on the shield PMOS XSP of a down crossing, drain-source, and the transition sweep there reaches 1.982 V with a 30 ns edge and 1.987 V with a 100 ns edge on the same device. The schematic cells with estimated wiring gave 1.938 V and 1.964 V at this corner. Not mended yet.
+
+crossing_flat_terminal_v at ff_rc_high and crossing_mode_change miss here as they do at the sign-off corners, where their rows already stand in signoff/pending. The flat access stretch row misses as in CI.
