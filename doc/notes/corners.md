@@ -53,7 +53,18 @@ Development run of `make corners` on 2026-12-21 at the commit of the CI run desc
 
 Two rows miss here that are met at the sign-off corners, and both stand in signoff/pending as own items:
 
-- read_access is 8.18 ns at ss_rc_low against 7.87 ns at ss. Sense enable comes within 0.03 ns of its time at ss, and the extra 0.26 ns to 0.30 ns lies between sense enable and dout, on the path through the sense amplifier's hold latch, the down crossing and the pin buffer. The down crossing's latch is moved by its coupling capacitors, which are smallest at low capacitance; that this is the cause is likely but was not checked. Not mended yet.
+- read_access is 8.18 ns at ss_rc_low against 7.87 ns at ss. Sense enable comes within 0.03 ns of its time at ss, and the extra 0.26 ns to 0.30 ns lies between sense enable and dout. A rerun of both access runs with the down crossing's nodes saved (development runs of 2026-12-21, read at 100 ns, times from the clock edge to the mid-level of each node) puts most of it in the down crossing, between its latch node and its output NAND:
+
+  | node | ss (ns) | ss_rc_low (ns) |
+  |---|---|---|
+  | sense enable | 5.105 | 5.132 |
+  | hold latch output dout_t1 | 5.420 | 5.446 |
+  | drive_pos | 6.394 | 6.399 |
+  | latch_pos | 6.564 | 6.615 |
+  | shift_neg, the output NAND | 7.076 | 7.330 |
+  | dout1 | 7.798 | 8.062 |
+
+  The latch node crosses mid-level only 0.05 ns later, but the NAND takes 0.21 ns longer to follow it: the latch node is moved by its coupling capacitors, which are smallest at low capacitance, and its slower tail sets the NAND's switching. Not mended yet.
 - crossing_terminal_v is 1.988 V at ss_high_cold, on the shield PMOS XSP of a down crossing, drain-source, and the transition sweep there reaches 1.982 V with a 30 ns edge and 1.987 V with a 100 ns edge on the same device. The schematic cells with estimated wiring gave 1.938 V and 1.964 V at this corner. Not mended yet.
 
 crossing_flat_terminal_v at ff_rc_high and crossing_mode_change miss here as they do at the sign-off corners, where their rows already stand in signoff/pending. The flat access stretch row misses as in CI.
