@@ -154,3 +154,18 @@ A latch started wrong while stacked is corrected in 9.5 ns (ls_up) and 4.2 ns (l
 ## What is open
 
 The stacked row of the drawn pair is met at every corner with 9 mV to 19 mV in hand at tt, ff and fs, and the transition sweep misses by 2 mV in one case of 35 (1.982 V at tt, 100 ns edge). In that case the down cell's drive_pos rises 70 mV over vtop as its latch node settles, while the latch node stands 50 mV short of vdd, and the shield-gated pull-up XDP takes the sum gate-source. On the extracted netlist, a wider XSB (1.68/3.36 um), a narrower XI1 (1/2 um) or narrower pull-ups (0.42 um) in the down cell gave 1.985 V, 1.984 V and 1.991 V, and a wider XI2 (1.5/3 um) 1.990 V (development runs of 2026-12-21). The cells still carry several times the wiring that was estimated before they were drawn, and the table above shows what that costs. A layout with half the wiring would take about 40 fC less from vtop on each edge and give about 40 mV more margin. Drawing each domain's NMOS and PMOS facing each other across a short channel, gates aligned, and letting nets with short spans share tracks, would shorten the input-stage, drive and output nets. The latch and shield nets must still reach the hot wells, which keep 4.5 um from every deep n-well.
+
+## A wider shield-gated pull-up in the down cell
+
+The one transition over the limit (1.982 V at tt with a 100 ns edge, on ls_dn's XDP, gate-source) is set by the drive overshooting vtop by about 60 mV while the rising latch node still stands short of vdd. The overshoot is the same at every edge (drive_pos peaks at 3.69 V to 3.70 V against vtop at 3.64 V with 1 ps, 10 ns and 100 ns edges); the slow edge adds about 20 mV of latch lag. XDP is the device that pulls that latch node up from the shield, so a wider XDP shortens the lag that it takes across gate-source.
+
+On the extracted netlist of the CI run of 2026-12-21, with only the width of ls_dn's XDP edited in place (0.7 um to 1.0 um, junction areas left as drawn; XDN, its match on the other side, not changed), every case of the crossing testbenches was run again (development runs of 2026-12-21):
+
+| testbench | as drawn (V) | XDP 1.0 um (V) | XDP 1.0 um, latch PMOS XKP 0.84 um (V) |
+|---|---|---|---|
+| crossing_edge, tt, 100 ns edge | 1.9824 | 1.9673 | 1.9665 |
+| crossing_edge, worst of the 35 cases | 1.9824 (tt, 100 ns) | 1.9728 (ff, 3 ns, the up cell) | 1.9728 (ff, 3 ns, the up cell) |
+| crossing, worst corner | 1.9711 (ff) | 1.9711 (ff) | 1.9711 (ff) |
+| crossing_flat, tt and fs | 1.9993, 2.0248 | 2.0020, 2.0284 | 2.0018, 2.0285 |
+
+Edge, flip, output and wrong-start errors stayed 0 in every case, and the mode-change errors stayed at 2 to 4 as drawn. XDP at 1.0 um would bring the transition sweep under the limit at every locked corner, at a cost of 3 mV to 4 mV on the flat-mode wrong start, which already misses. It is not drawn yet: XDN must change with it and be run on the opposite edge, the layout must be redrawn and checked, and the macro must be run again. XKP at 0.84 um adds nothing.
