@@ -168,4 +168,6 @@ On the extracted netlist of the CI run of 2026-12-21, with only the width of ls_
 | crossing, worst corner | 1.9711 (ff) | 1.9711 (ff) | 1.9711 (ff) |
 | crossing_flat, tt and fs | 1.9993, 2.0248 | 2.0020, 2.0284 | 2.0018, 2.0285 |
 
-Edge, flip, output and wrong-start errors stayed 0 in every case, and the mode-change errors stayed at 2 to 4 as drawn. XDP at 1.0 um would bring the transition sweep under the limit at every locked corner, at a cost of 3 mV to 4 mV on the flat-mode wrong start, which already misses. It is not drawn yet: XDN must change with it and be run on the opposite edge, the layout must be redrawn and checked, and the macro must be run again. XKP at 0.84 um adds nothing.
+Edge, flip, output and wrong-start errors stayed 0 in every case, and the mode-change errors stayed at 2 to 4 as drawn. XKP at 0.84 um adds nothing.
+
+The read path rules the change out. The access testbench on the same extracted netlist with XDP at 1.0 um gave 11.75 ns at ss and 14.20 ns at sf, against 7.87 ns and 7.25 ns as drawn (development runs of 2026-12-21): on a read the wider pull-up holds up the falling latch node of ls_dn, which the output NAND waits on. With XDP and its match XDN both at 1.0 um, access was 10.64 ns at ss and 13.89 ns at sf, the crossing testbench at ss missed one latch sample (flip_errors 1), and the transition sweep at ss with VDD at 1.80 V (the project's ss_high_cold corner) rose to 1.991 V, while tt with a 100 ns edge came to 1.972 V. So the pull-ups stay at 0.7 um, and the transition sweep needs a cure that leaves the falling latch node free, such as less overshoot of the drive past vtop.
