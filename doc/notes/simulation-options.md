@@ -38,8 +38,8 @@ The CI run of 2026-12-21 took 115 minutes on 8 cores. A 200 ns function run at t
 | .nodeset in place of .ic | 264 s | 228 s | replica load cells balanced or flipped |
 | no iteration, no gmin or source stepping (transient op) | | 159 s | wrong: the pattern sources ran 10 us ahead, every pin at 1.62 V |
 | 100 uA pulls on the cells | 121 s | not waited for | cells 0.1 V below vmid |
-| holds of 1 S released over the first 10 ps | 56 s (3 s in the operating point) | 75 s (23 s in it) | same within 1 mV |
+| holds of 1 S released over the first 10 ps, on all but four nodes (the mode detector and vmid kept their .ic) | 56 s (3 s in the operating point) | 75 s (23 s in it) | same within 1 mV |
 
-The testbenches now hold one node of each pair with a behavioural source of 1 S to its starting level, multiplied by a control voltage that is 1 V through the operating point and falls to 0 over the first 10 ps, when the held nodes are already at their levels. The operating point then costs seconds at every corner and finds the same state.
+The testbenches now hold one node of each pair with a behavioural source of 1 S to its starting level, multiplied by a control voltage that is 1 V through the operating point and falls to 0 over the first 10 ps, when the held nodes are already at their levels. The testbenches as committed hold those four nodes too, and no .ic is left; their operating point was not timed alone, and in the clean-clone CI run of 2026-12-21 that followed, the access runs took 290 s to 345 s each, against 405 s to 1283 s in the CI run before it.
 
 The comparison also showed that the replica's twelve load cells had no initial state and started balanced at 2.49 V at tt; they now start at 0 like the array cells.
