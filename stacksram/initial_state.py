@@ -10,13 +10,18 @@ ROWS = 16
 REPLICA_LOADS_FROM = 4  # rows 0 to 3 of the replica column discharge rbl
 
 
+def hold(node, value):
+    """Hold a node at a level through the operating point; numbered when the file is written."""
+    return f"Bhold# {node} 0 i = v(start_hold) * (v({node}) - {value})"
+
+
 def pair(first, first_value, second, second_value):
     """Hold the first node of a complementary pair; the second is named for the reader.
 
     The operating point solves the second node from the first through the
-    pair's own gates. The hold is numbered when the file is written.
+    pair's own gates.
     """
-    return f"Bhold# {first} 0 i = v(start_hold) * (v({first}) - {first_value}) $ {second} follows at {second_value}"
+    return f"{hold(first, first_value)} $ {second} follows at {second_value}"
 
 
 def deck_text():
@@ -56,7 +61,7 @@ def deck_text():
         "* vmid near 2.5 V with every latch level off its own domain. The rail check",
         "* of each testbench then judges the rails over the first nanoseconds, after",
         "* the hold is released.",
-        "Bhold# vmid 0 i = v(start_hold) * (v(vmid) - {start_mid})",
+        hold("vmid", "{start_mid}"),
         "",
         "* Mode detector and its selects, which every crossing loads",
         pair("xmacro.xmode.flat", "{vdd * start_flat}", "xmacro.xmode.stacked", "{start_top * (1 - start_flat)}"),
@@ -106,7 +111,8 @@ def main(argv=None):
     text = deck_text()
     with open(args.output, "w") as handle:
         handle.write(text)
-    print(f"initial_state: {text.count('Bhold')} held nodes written to {args.output}")
+    held = sum(line.startswith("Bhold") for line in text.splitlines())
+    print(f"initial_state: {held} held nodes written to {args.output}")
     return 0
 
 
