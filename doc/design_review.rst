@@ -156,11 +156,15 @@ last column.
      - serious
      - The capacitor now couples each drive node to its latch node and holds
        VDD in both states, and a regenerative input stage squares the drive
-       edge, so the protection does not depend on the input transition. No
-       transition bound is needed.
-     - crossing_edge testbench, rows crossing_edge_terminal_v and
-       crossing_edge_errors, transitions from the kit buffer's own edge to
-       100 ns at every corner with the worst rail difference (at most 1.946 V)
+       edge. On the schematic no transition bound was needed (at most 1.946 V).
+       The drawn cells give 1.982 V at tt with a 100 ns edge, and three recorded
+       attempts did not bring that under without slowing read access past its
+       limit. The cell therefore has a maximum input transition of 3 ns, which
+       the sweep holds up to 10 ns at every corner (at most 1.973 V), and the
+       macro's crossing inputs switch within 0.14 ns to 0.25 ns.
+     - crossing_edge testbench, rows crossing_edge_bound_terminal_v (to 10 ns)
+       and crossing_edge_errors, and crossing_edge_terminal_v (to 100 ns,
+       pending); stress testbench, row crossing_input_edge
    * - D3
      - tt, alternating reads and writes: the coupling capacitors take 120 fC per
        ls_up edge, 44 uA of 173.9 uA.
@@ -170,8 +174,9 @@ last column.
        column periphery, the controller's data register, the ls_up output
        inverter and the precharge drive were cut as well (top-rail current
        note).
-     - current testbench, row top_rail_current (119.64 uA at tt);
-       crossing_charge testbench
+     - current testbench, row top_rail_current (119.64 uA at tt on the
+       schematic, 148.1 uA with the drawn cells, pending); crossing_charge
+       testbench
    * - D4
      - sf, stress testbench: the operating point puts vmid near 3.1 V at 0 ns.
      - serious

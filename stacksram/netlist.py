@@ -125,8 +125,12 @@ def parse(text):
     return top, subckts
 
 
-def flatten(text):
-    """Return every MOS of the netlist with full hierarchical node names."""
+def walk(text, on_instance=None):
+    """Return every MOS of the netlist with full hierarchical node names.
+
+    on_instance(path, model, ports) is called for every subcircuit instance,
+    with its ports mapped to hierarchical node names.
+    """
     top, subckts = parse(text)
     devices = []
 
@@ -137,7 +141,7 @@ def flatten(text):
             return mapping[node]
         return prefix + node
 
-    def walk(lines, prefix, mapping, depth):
+    def descend(lines, prefix, mapping, depth):
         if depth > 30:
             raise NetlistError("subcircuit nesting deeper than 30 levels")
         for tokens in lines:
@@ -160,7 +164,10 @@ def flatten(text):
                     if len(child.ports) != len(nodes):
                         raise NetlistError(
                             f"{path} gives {len(nodes)} nodes to {model}, which has {len(child.ports)} ports")
-                    walk(child.lines, path + ".", dict(zip(child.ports, nodes)), depth + 1)
+                    ports = dict(zip(child.ports, nodes))
+                    if on_instance is not None:
+                        on_instance(path, model, ports)
+                    descend(child.lines, path + ".", ports, depth + 1)
                 elif not model.startswith("sky130_fd_pr__"):
                     raise NetlistError(f"{path} uses {model}, which is neither a subcircuit nor a kit device")
             elif kind == "m":
@@ -171,5 +178,22 @@ def flatten(text):
                 nodes = [node_name(node, prefix, mapping) for node in tokens[1:5]]
                 devices.append(Mos(prefix + tokens[0], tokens[5], *nodes))
 
-    walk(top, "", {}, 0)
+    descend(top, "", {}, 0)
     return devices
+
+
+def flatten(text):
+    """Return every MOS of the netlist with full hierarchical node names."""
+    return walk(text)
+
+
+def instances(text, models):
+    """Return (path, model, ports) for every instance of the named subcircuits."""
+    found = []
+
+    def keep(path, model, ports):
+        if model in models:
+            found.append((path, model, ports))
+
+    walk(text, keep)
+    return found

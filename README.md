@@ -77,9 +77,13 @@ Its row, crossing_terminal_v, runs the crossing testbench on the extracted pair 
 | crossing_flat_terminal_v (V) | at most 1.98 | 2.025 | fs | missed, pending |
 | crossing_flat_wrong_start | 0 | 0 | every corner | met |
 | crossing_edge_terminal_v, 1 ps to 100 ns input edges (V) | at most 1.98 | 1.982 | tt, 100 ns | missed, pending |
+| crossing_edge_bound_terminal_v, 1 ps to 10 ns input edges (V) | at most 1.98 | 1.973 | ff, 3 ns | met |
+| crossing_input_edge, slowest crossing input of the macro (ns) | at most 3 | 0.25 | sf | met |
 | crossing_edge_errors | 0 | 0 | every corner and edge | met |
 | crossing_mismatch_terminal_v, 10 samples at ss (V) | at most 1.98 | 1.795 | ss | met |
 | crossing_mismatch_flips, crossing_mismatch_outputs, crossing_mismatch_wrong_start | 0 | 0 | ss, every sample | met |
+
+The down cell's shield-gated pull-up takes 1.982 V at tt when its input edge lasts 100 ns, and three recorded attempts did not bring that under without slowing read access past its limit. The crossing cell therefore has a maximum input transition of 3 ns (10 % to 90 % at its input). The transition sweep holds the limit up to three times that at every corner, and the stress testbench measures every crossing input of the macro (stacksram/edges.py), whose slowest edge is 0.14 ns to 0.25 ns over the corners.
 
 ## Getting started
 

@@ -65,6 +65,6 @@ Two rows miss here that are met at the sign-off corners, and both stand in signo
   | dout1 | 7.798 | 8.062 |
 
   The latch node crosses mid-level only 0.05 ns later, but the NAND takes 0.21 ns longer to follow it: the latch node is moved by its coupling capacitors, which are smallest at low capacitance, and its slower tail sets the NAND's switching. Not mended yet.
-- crossing_terminal_v is 1.988 V at ss_high_cold, on the shield PMOS XSP of a down crossing, drain-source, and the transition sweep there reaches 1.982 V with a 30 ns edge and 1.987 V with a 100 ns edge on the same device. The schematic cells with estimated wiring gave 1.938 V and 1.964 V at this corner. Not mended yet.
+- crossing_terminal_v is 1.988 V at ss_high_cold, on the shield PMOS XSP of a down crossing, drain-source, and the transition sweep there reaches 1.979 V with a 10 ns edge, 1.982 V with a 30 ns edge and 1.987 V with a 100 ns edge on the same device. Edges up to 10 ns, three times the cell's maximum input transition, stay under the limit there. The schematic cells with estimated wiring gave 1.938 V and 1.964 V at this corner. Not mended yet.
 
 crossing_flat_terminal_v at ff_rc_high and crossing_mode_change miss here as they do at the sign-off corners, where their rows already stand in signoff/pending. The flat access stretch row misses as in CI.

@@ -171,3 +171,19 @@ On the extracted netlist of the CI run of 2026-12-21, with only the width of ls_
 Edge, flip, output and wrong-start errors stayed 0 in every case, and the mode-change errors stayed at 2 to 4 as drawn. XKP at 0.84 um adds nothing.
 
 The read path rules the change out. The access testbench on the same extracted netlist with XDP at 1.0 um gave 11.75 ns at ss and 14.20 ns at sf, against 7.87 ns and 7.25 ns as drawn (development runs of 2026-12-21): on a read the wider pull-up holds up the falling latch node of ls_dn, which the output NAND waits on. With XDP and its match XDN both at 1.0 um, access was 10.64 ns at ss and 13.89 ns at sf, the crossing testbench at ss missed one latch sample (flip_errors 1), and the transition sweep at ss with VDD at 1.80 V (the project's ss_high_cold corner) rose to 1.991 V, while tt with a 100 ns edge came to 1.972 V. So the pull-ups stay at 0.7 um, and the transition sweep needs a cure that leaves the falling latch node free, such as less overshoot of the drive past vtop.
+
+## A maximum input transition
+
+Three recorded attempts on the 100 ns case (the drive sizes of the table under Resized for the drawn wiring, XDP at 1.0 um, and XDP with XDN at 1.0 um) either stayed over the limit or slowed read access at ss past 8 ns. The crossing cell therefore has a maximum input transition of 3 ns, 10 % to 90 % at its input. The transition sweep of the CI run of 2026-12-21 holds it with a factor of three at every corner:
+
+| corner | worst pair, 1 ps to 10 ns (V) | 30 ns (V) | 100 ns (V) |
+|---|---|---|---|
+| tt | 1.966 | 1.972 | 1.982 |
+| ss | 1.798 | 1.799 | 1.802 |
+| ff | 1.973 | 1.972 | 1.969 |
+| sf | 1.839 | 1.824 | 1.830 |
+| fs | 1.968 | 1.969 | 1.963 |
+
+At the crossings of make corners, the 10 ns edge gives 1.979 V at ss, 1.80 V, -40 C (development run of 2026-12-21), where the crossing testbench misses with fast edges as well (Corner crossings).
+
+Row crossing_edge_bound_terminal_v holds the sweep up to 10 ns, and row crossing_input_edge holds the macro to the bound: the stress testbench's post step (stacksram/edges.py) measures every full 10 % to 90 % transition at the input of every crossing cell, against the rails of the domain that drives it, over the whole run with both mode changes. The stress testbenches of the CI run of 2026-12-21, read again with it, give 0.15 ns at tt, 0.22 ns at ss, 0.14 ns at ff, 0.25 ns at sf and 0.14 ns at fs, each on a down crossing's rising input (84 to 88 transitions at 16 inputs). Row crossing_edge_terminal_v stays in the sweep up to 100 ns, unmet and listed with its three attempts.

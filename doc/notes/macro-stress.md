@@ -113,3 +113,15 @@ With the drawn cells resized for their wiring (doc/notes/crossing-layout.md), th
 | fs | 1.946 | shield PMOS XSP of the dout0 down crossing | drain-source | 64.4 ns |
 
 The ss figure is from the CI run of 2026-12-21, which gave the same figures as these runs at the other corners. At tt the macro's mid-rail stands about 60 mV over VDD while the data are read, so each ls_dn shield rests at 1.86 V across drain-source before its drive rises, and a lag of its latch node of only 0.12 V reaches the limit. At sf the act crossing misses in flat mode. After the change to flat, the high latch node of that crossing stood near mid-rail (0.8 V to 1.0 V) while its 0.42 um latch PMOS recharged the 165 fF capacitor, and the next falling drive coupled it to 0.38 V below vmid, which put 2.005 V between the output PMOS's drain and gate. The act crossing switches on every cycle, so its capacitor never settles between flat edges. The read-back still misses 4 bits at each of these corners, from the access taken during the change to flat.
+
+## Attempts so far
+
+| attempt | worst pair (V) | device, pair, moment | run |
+|---|---|---|---|
+| first macro | 2.146 at tt | row decoder, top NMOS of a low-predecoder NAND3, drain-source, 81.7 ns | CI run of 2026-12-20 |
+| row decoder with held stack nodes | 2.130 at tt from 20 ns on | controller, kit dlygate4sd3_1 of the act limiter, drain-gate, 22.0 ns | stress testbench, development run of 2026-12-21 |
+| act gate in place of the kit cells | 1.968 at tt from 20 ns on | row decoder enable delay, drain-source, 1581 ns | stress testbench, development run of 2026-12-21 |
+| drawn crossing cells | 1.988 at tt | shield pull-down XDN of the dout1 down crossing, gate-source, 1625 ns | CI run of 2026-12-21 |
+| drawn cells resized for their wiring | 2.005 at sf | output PMOS XOP of the act up crossing, drain-gate, 848.4 ns, flat | CI run of 2026-12-21 |
+
+The best whole-macro figure with the drawn cells is that of the last row, which meets the limit at tt, ss, ff and fs and misses it at sf.
