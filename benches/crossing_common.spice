@@ -1,5 +1,5 @@
 * Crossing pairs through both mode changes, shared by the crossing testbenches
-* The including deck gives the mode selects stk, stk_b, stk_t and stk_tb.
+* The including deck gives the mode selects, snd, rel and sel for each half.
 
 .param ramp = 500n
 .param edge = 100p
@@ -27,17 +27,25 @@ XCmid vmid 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCtop vtop vmid sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Load the selects with the wires to the other crossings
-Cw_stk stk 0 20f
-Cw_stk_b stk_b 0 20f
-Cw_stk_t stk_t 0 20f
-Cw_stk_tb stk_tb 0 20f
+Cw_snd snd 0 20f
+Cw_snd_b snd_b 0 20f
+Cw_rel rel 0 20f
+Cw_rel_b rel_b 0 20f
+Cw_sel sel 0 20f
+Cw_sel_b sel_b 0 20f
+Cw_snd_t snd_t 0 20f
+Cw_snd_tb snd_tb 0 20f
+Cw_rel_t rel_t 0 20f
+Cw_rel_tb rel_tb 0 20f
+Cw_sel_t sel_t 0 20f
+Cw_sel_tb sel_tb 0 20f
 
 * Drive and load the up crossing
 Vup_pattern up_source 0 pwl(0 0 15n 0 {15n+edge} {vdd} 25n {vdd} {25n+edge} 0 35n 0 {35n+edge} {vdd}
 + 600n {vdd} {600n+edge} 0 610n 0 {610n+edge} {vdd} 620n {vdd} {620n+edge} 0
 + 1200n 0 {1200n+edge} {vdd} 1210n {vdd} {1210n+edge} 0)
 Xup_driver up_source 0 0 vdd vdd up_in sky130_fd_sc_hd__buf_2
-Xup up_in up_out stk stk_b stk_t stk_tb 0 vdd vmid vtop ls_up
+Xup up_in up_out snd snd_b rel_t rel_tb sel_t sel_tb 0 vdd vmid vtop ls_up
 Xup_load up_out vmid vmid vtop vtop up_next sky130_fd_sc_hd__inv_2
 Cw_up_out up_out 0 15f
 
@@ -47,19 +55,19 @@ Vdn_pattern dn_pattern 0 pwl(0 0 17n 0 {17n+edge} 1 27n 1 {27n+edge} 0
 + 1202n 1 {1202n+edge} 0 1212n 0 {1212n+edge} 1)
 Bdn_source dn_source 0 v = v(vmid) + (v(vtop) - v(vmid)) * v(dn_pattern)
 Xdn_driver dn_source vmid vmid vtop vtop dn_in sky130_fd_sc_hd__buf_2
-Xdn dn_in dn_out stk stk_b stk_t stk_tb 0 vdd vmid vtop ls_dn
+Xdn dn_in dn_out snd_t snd_tb rel rel_b sel sel_b 0 vdd vmid vtop ls_dn
 Xdn_load dn_out 0 0 vdd vdd dn_pin sky130_fd_sc_hd__buf_4
 Cw_dn_pin dn_pin 0 20f
 
 * Give a second pair the opposite inputs
 * Each mode change then runs with both static input values on both cells.
 Xup2_driver up_source 0 0 vdd vdd up2_in sky130_fd_sc_hd__inv_2
-Xup2 up2_in up2_out stk stk_b stk_t stk_tb 0 vdd vmid vtop ls_up
+Xup2 up2_in up2_out snd snd_b rel_t rel_tb sel_t sel_tb 0 vdd vmid vtop ls_up
 Xup2_load up2_out vmid vmid vtop vtop up2_next sky130_fd_sc_hd__inv_2
 Cw_up2_out up2_out 0 15f
 Bdn2_source dn2_source 0 v = v(vtop) - (v(vtop) - v(vmid)) * v(dn_pattern)
 Xdn2_driver dn2_source vmid vmid vtop vtop dn2_in sky130_fd_sc_hd__buf_2
-Xdn2 dn2_in dn2_out stk stk_b stk_t stk_tb 0 vdd vmid vtop ls_dn
+Xdn2 dn2_in dn2_out snd_t snd_tb rel rel_b sel sel_b 0 vdd vmid vtop ls_dn
 Xdn2_load dn2_out 0 0 vdd vdd dn2_pin sky130_fd_sc_hd__buf_4
 Cw_dn2_pin dn2_pin 0 20f
 

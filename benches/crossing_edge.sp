@@ -20,11 +20,19 @@ XCmid vmid 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCtop vtop vmid sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Detect the mode and load the selects
-Xdetect stk stk_b stk_t stk_tb 0 vdd vmid vtop mode_detect
-Cw_stk stk 0 20f
-Cw_stk_b stk_b 0 20f
-Cw_stk_t stk_t 0 20f
-Cw_stk_tb stk_tb 0 20f
+Xdetect snd snd_b rel rel_b sel sel_b snd_t snd_tb rel_t rel_tb sel_t sel_tb 0 vdd vmid vtop mode_detect
+Cw_snd snd 0 20f
+Cw_snd_b snd_b 0 20f
+Cw_rel rel 0 20f
+Cw_rel_b rel_b 0 20f
+Cw_sel sel 0 20f
+Cw_sel_b sel_b 0 20f
+Cw_snd_t snd_t 0 20f
+Cw_snd_tb snd_tb 0 20f
+Cw_rel_t rel_t 0 20f
+Cw_rel_tb rel_tb 0 20f
+Cw_sel_t sel_t 0 20f
+Cw_sel_tb sel_tb 0 20f
 
 * Drive each cell input through a kit buffer and a slow RC
 * The edge parameter is the 10-90 % transition wanted at the cell input. A
@@ -39,7 +47,7 @@ Vup_pattern up_source 0 pwl(0 0 5n 0 5.1n {vdd} {5n + 12 * edge + 10n} {vdd} {5.
 Xup_driver up_source 0 0 vdd vdd up_buffer sky130_fd_sc_hd__buf_2
 Rup_slow up_buffer up_in {rslow}
 Cup_slow up_in 0 {cslow}
-Xup up_in up_out stk stk_b stk_t stk_tb 0 vdd vmid vtop ls_up
+Xup up_in up_out snd snd_b rel_t rel_tb sel_t sel_tb 0 vdd vmid vtop ls_up
 Xup_load up_out vmid vmid vtop vtop up_next sky130_fd_sc_hd__inv_2
 Cw_up_out up_out 0 15f
 
@@ -49,13 +57,13 @@ Bdn_source dn_source 0 v = v(vmid) + (v(vtop) - v(vmid)) * v(dn_pattern)
 Xdn_driver dn_source vmid vmid vtop vtop dn_buffer sky130_fd_sc_hd__buf_2
 Rdn_slow dn_buffer dn_in {rslow}
 Cdn_slow dn_in vmid {cslow}
-Xdn dn_in dn_out stk stk_b stk_t stk_tb 0 vdd vmid vtop ls_dn
+Xdn dn_in dn_out snd_t snd_tb rel rel_b sel sel_b 0 vdd vmid vtop ls_dn
 Xdn_load dn_out 0 0 vdd vdd dn_pin sky130_fd_sc_hd__buf_4
 Cw_dn_pin dn_pin 0 20f
 
 * Start stacked with both inputs low
 .ic v(xup.latch_neg)={vtop} v(xup.latch_pos)={vdd} v(xdn.latch_neg)={vdd} v(xdn.latch_pos)=0
-.ic v(xdetect.flat)=0 v(xdetect.stacked)={vtop}
+.ic v(xdetect.flat)=0 v(xdetect.stacked)={vtop} v(xdetect.flat_e)=0 v(xdetect.stacked_e)={vtop}
 
 .control
 tran 0.05n $&stop

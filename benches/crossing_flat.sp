@@ -15,11 +15,19 @@ XCmid vmid 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCtop vtop vmid sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Detect the mode and load the selects
-Xdetect stk stk_b stk_t stk_tb 0 vdd vmid vtop mode_detect
-Cw_stk stk 0 20f
-Cw_stk_b stk_b 0 20f
-Cw_stk_t stk_t 0 20f
-Cw_stk_tb stk_tb 0 20f
+Xdetect snd snd_b rel rel_b sel sel_b snd_t snd_tb rel_t rel_tb sel_t sel_tb 0 vdd vmid vtop mode_detect
+Cw_snd snd 0 20f
+Cw_snd_b snd_b 0 20f
+Cw_rel rel 0 20f
+Cw_rel_b rel_b 0 20f
+Cw_sel sel 0 20f
+Cw_sel_b sel_b 0 20f
+Cw_snd_t snd_t 0 20f
+Cw_snd_tb snd_tb 0 20f
+Cw_rel_t rel_t 0 20f
+Cw_rel_tb rel_tb 0 20f
+Cw_sel_t sel_t 0 20f
+Cw_sel_tb sel_tb 0 20f
 
 * Probe the supplies of each cell on their own
 Vup_top vtop up_top 0
@@ -30,7 +38,7 @@ Vdn_vdd vdd dn_vdd 0
 * Drive and load the up crossing, input high from the start
 Vup_pattern up_source 0 pwl(0 {vdd} 20n {vdd} {20n+edge} 0 30n 0 {30n+edge} {vdd} 40n {vdd} {40n+edge} 0)
 Xup_driver up_source 0 0 vdd vdd up_in sky130_fd_sc_hd__buf_2
-Xup up_in up_out stk stk_b stk_t stk_tb 0 up_vdd vmid up_top ls_up
+Xup up_in up_out snd snd_b rel_t rel_tb sel_t sel_tb 0 up_vdd vmid up_top ls_up
 Xup_load up_out vmid vmid vtop vtop up_next sky130_fd_sc_hd__inv_2
 Cw_up_out up_out 0 15f
 
@@ -38,13 +46,13 @@ Cw_up_out up_out 0 15f
 Vdn_pattern dn_pattern 0 pwl(0 1 22n 1 {22n+edge} 0 32n 0 {32n+edge} 1 42n 1 {42n+edge} 0)
 Bdn_source dn_source 0 v = v(vmid) + (v(vtop) - v(vmid)) * v(dn_pattern)
 Xdn_driver dn_source vmid vmid vtop vtop dn_in sky130_fd_sc_hd__buf_2
-Xdn dn_in dn_out stk stk_b stk_t stk_tb 0 dn_vdd vmid dn_top ls_dn
+Xdn dn_in dn_out snd_t snd_tb rel rel_b sel sel_b 0 dn_vdd vmid dn_top ls_dn
 Xdn_load dn_out 0 0 vdd vdd dn_pin sky130_fd_sc_hd__buf_4
 Cw_dn_pin dn_pin 0 20f
 
 * Start both latches wrong, the up latch as in the slow-corner failure
 .ic v(xup.latch_neg)={vdd} v(xup.latch_pos)=0 v(xdn.latch_neg)={vdd} v(xdn.latch_pos)=0
-.ic v(xdetect.flat)={vdd} v(xdetect.stacked)=0
+.ic v(xdetect.flat)={vdd} v(xdetect.stacked)=0 v(xdetect.flat_e)={vdd} v(xdetect.stacked_e)=0
 
 .control
 tran 0.05n 250n

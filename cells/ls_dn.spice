@@ -1,6 +1,6 @@
 * Down crossing cell
 
-.subckt ls_dn in out stk stk_b stk_t stk_tb vss vdd vmid vtop
+.subckt ls_dn in out snd snd_b rel rel_b sel sel_b vss vdd vmid vtop
 
 * Square the input edge
 * As in the up cell, the feedback inverter keeps the drive edges fast for any
@@ -52,24 +52,26 @@ XFN latch_neg restore_pos vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487
 XFP latch_pos restore_neg vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matched to XFN
 
 * Shifter output stage
-* A NAND with stk in place of an inverter holds shift_neg at vdd in flat mode,
+* A NAND with sel in place of an inverter holds shift_neg at vdd in flat mode,
 * where the idle mux leaves it lightly loaded and a fast latch edge would kick
 * it above vdd. Its stack node is held at vdd in flat mode too.
 XON shift_neg latch_pos output_series vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series, wide for the read path at ss
-XOS output_series stk vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ in series with XON
+XOS output_series sel vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ in series with XON
 XOP shift_neg latch_pos vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the falling latch node is slow to reach vss, so this PMOS trips the read path
-XOQ shift_neg stk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the output in flat mode
-XOH output_series stk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
+XOQ shift_neg sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the output in flat mode
+XOH output_series sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
 
 * Bypass gates in the top domain
-XTAN pass_pos stk_tb drive_pos vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flat-mode path, four pass gates in series
-XTAP pass_pos stk_t drive_pos vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
-XTBN pass_neg stk_tb drive_neg vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
-XTBP pass_neg stk_t drive_neg vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
+* The selects are ordered as in the up cell, with the sending side in the top
+* domain.
+XTAN pass_pos snd_b drive_pos vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flat-mode path, four pass gates in series
+XTAP pass_pos snd drive_pos vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
+XTBN pass_neg snd_b drive_neg vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
+XTBP pass_neg snd drive_neg vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
 
 * Hold the shared nodes at vmid when stacked
-XHAP pass_pos stk_t vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
-XHAN pass_neg stk_t vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHAP
+XHAP pass_pos snd vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
+XHAN pass_neg snd vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHAP
 
 * Bypass clamps, isolated p-well tied to the receiving side
 XBCP clamp_pos vdd pass_pos clamp_pos sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes a full low, stops a high a threshold below vdd
@@ -78,26 +80,28 @@ XBCN clamp_neg vdd pass_neg clamp_neg sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 * Hold the clamp outputs when stacked
 * As in the up cell, these are bottom PMOS to vdd, switched by the same detector
 * half as the bottom gates that can pull them to 0 V.
-XHCP clamp_pos stk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
-XHCN clamp_neg stk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHCP
+XHCP clamp_pos rel_b clamp_pos_hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so its gate edge barely moves the held node
+XHLP clamp_pos_hold vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on and weak, gives way to the clamp while the sending side is open and this side is held
+XHCN clamp_neg rel_b clamp_neg_hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHCP
+XHLN clamp_neg_hold vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHLP
 
 * Bypass gates in the bottom domain
-XRAN restore_pos stk_b clamp_pos vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
-XRAP restore_pos stk clamp_pos vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
-XRBN restore_neg stk_b clamp_neg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
-XRBP restore_neg stk clamp_neg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
+XRAN restore_pos rel_b clamp_pos vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
+XRAP restore_pos rel clamp_pos vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
+XRBN restore_neg rel_b clamp_neg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
+XRBP restore_neg rel clamp_neg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTAN
 
 * Restorer
 XEP restore_pos restore_neg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, the falling side must win through three gates
 XEN restore_neg restore_pos vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XEP
-XHEP restore_pos stk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
-XHEN restore_neg stk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHEP
+XHEP restore_pos rel_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
+XHEN restore_neg rel_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHEP
 
 * Output mux
-XMSN mux_neg stk shift_neg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked path
-XMSP mux_neg stk_b shift_neg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked path
-XMBN mux_neg stk_b restore_neg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flat path
-XMBP mux_neg stk restore_neg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flat path
+XMSN mux_neg sel shift_neg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked path
+XMSP mux_neg sel_b shift_neg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked path
+XMBN mux_neg sel_b restore_neg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flat path
+XMBP mux_neg sel restore_neg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flat path
 
 * Output inverter
 XUN out mux_neg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kit pin buffer and its wire

@@ -1,6 +1,6 @@
 * Up crossing cell
 
-.subckt ls_up in out stk stk_b stk_t stk_tb vss vdd vmid vtop
+.subckt ls_up in out snd snd_b rel rel_b sel sel_b vss vdd vmid vtop
 
 * Square the input edge
 * The feedback inverter makes the input stage regenerate, so the drive edges
@@ -70,41 +70,47 @@ XON shift_neg latch_pos vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 XOP shift_neg latch_pos vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
 
 * Bypass gates in the bottom domain
-XTAN pass_pos stk_b drive_pos vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ flat-mode path, four pass gates in series
-XTAP pass_pos stk drive_pos vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
-XTBN pass_neg stk_b drive_neg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
-XTBP pass_neg stk drive_neg vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
+* Each side has its own selects from the mode detector. The sending side (snd)
+* opens first and closes last, the receiving side lets go of its holders (rel)
+* next, and the mux (sel) moves last and returns first, so that neither path
+* is selected while it carries a held level.
+XTAN pass_pos snd_b drive_pos vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ flat-mode path, four pass gates in series
+XTAP pass_pos snd drive_pos vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
+XTBN pass_neg snd_b drive_neg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
+XTBP pass_neg snd drive_neg vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
 
 * Hold the shared nodes when stacked
 * The holders are bottom PMOS to vdd, which is vmid in stacked mode. A top NMOS
 * to vmid would put vtop on its gate while the bottom gate may still pull the
 * node to 0 V, because the two detector halves never switch at the same instant.
-XHAP pass_pos stk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
-XHAN pass_neg stk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHAP
+XHAP pass_pos snd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
+XHAN pass_neg snd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHAP
 
 * Bypass clamps, hot n-well tied to the receiving side
 XBCP clamp_pos vmid pass_pos clamp_pos sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ passes a full high, stops a low a threshold above vmid
 XBCN clamp_neg vmid pass_neg clamp_neg sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to XBCP
-XHCP clamp_pos stk_t vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
-XHCN clamp_neg stk_t vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHCP
+XHCP clamp_pos rel clamp_pos_hold vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, so its gate edge barely moves the held node
+XHLP clamp_pos_hold vtop vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on and weak, gives way to the clamp while the sending side is open and this side is held
+XHCN clamp_neg rel clamp_neg_hold vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHCP
+XHLN clamp_neg_hold vtop vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHLP
 
 * Bypass gates in the top domain
-XRAN restore_pos stk_tb clamp_pos vmid sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
-XRAP restore_pos stk_t clamp_pos vtop sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
-XRBN restore_neg stk_tb clamp_neg vmid sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
-XRBP restore_neg stk_t clamp_neg vtop sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
+XRAN restore_pos rel_b clamp_pos vmid sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
+XRAP restore_pos rel clamp_pos vtop sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
+XRBN restore_neg rel_b clamp_neg vmid sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
+XRBP restore_neg rel clamp_neg vtop sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XTAN
 
 * Restorer
 XEP restore_pos restore_neg vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, the rising side must win through three gates
 XEN restore_neg restore_pos vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XEP
-XHEP restore_pos stk_t vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
-XHEN restore_neg stk_t vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHEP
+XHEP restore_pos rel vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only a junction load
+XHEN restore_neg rel vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XHEP
 
 * Output mux
-XMSN mux_neg stk_t shift_neg vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked path
-XMSP mux_neg stk_tb shift_neg vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked path
-XMBN mux_neg stk_tb restore_neg vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flat path
-XMBP mux_neg stk_t restore_neg vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flat path
+XMSN mux_neg sel shift_neg vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked path
+XMSP mux_neg sel_b shift_neg vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked path
+XMBN mux_neg sel_b restore_neg vmid sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flat path
+XMBP mux_neg sel restore_neg vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ flat path
 
 * Output inverter
 XUN out mux_neg vmid vmid sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 10 fF of wire and one decoder input, sized for top-rail charge

@@ -216,8 +216,10 @@ last column.
        bypass, whose VDD level fell below the top output inverter's threshold
        once vmid passed VDD/2, so every up output read 1 and the array took an
        access that wrote 1111. The mode detector now selects the shifter below
-       VDD/2. The change to flat now corrupts a word at tt and ss instead
-       (see the mode detector notes), so the row stays open.
+       VDD/2. The change to flat then corrupted a word at every corner
+       instead, until each crossing took ordered selects for its sending and
+       receiving side (Review of the ordered mode selects). The stress
+       testbench now reads every word back at every corner.
      - stress testbench, row stress_readback; crossing testbench, row
        crossing_mode_change
    * - D8
@@ -389,3 +391,94 @@ input, the flat bypass at ss and a latch started wrong in flat mode at ss, and
 found no fault there. It did not run mismatch, ripple, ls_dn at ff, edges over
 50 ns, mode changes at other corners or with a high input, or the extracted
 netlists.
+
+Review of the ordered mode selects
+----------------------------------
+
+Each crossing now takes its own selects for its sending side, its receiving
+side's holders and its output mux, and the mode detector gives them in order
+(mode detector notes, Ordered selects for each side). Before it was built, the
+change was reviewed by a review that had only the specification, the
+architecture, the proposal and the three cells. The proposal then had three
+threshold stages in each half. The review tested the cells with ideal ordered
+selects and its own candidate stages, in runs of its own. Its findings and what
+was done follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Between the sending side's opening and the receiving side's release, a
+       clamp passes a high into a node that its holder pulls to the rail, with
+       its source junction forward-biased by up to 0.78 V, 27 uA a crossing at
+       tt and 40 uA at ff, 85 C, which could lift vmid past the hysteresis of
+       the detector.
+     - serious
+     - Clamp holders of a short switch in series with a weak device that is
+       always on (L 4 um), which gives way to the clamp. The crossing
+       testbench with four crossings and the detector draws 35 uA to 49 uA
+       from vdd in that window at tt and ff. In the stress testbench every
+       select of the macro switches exactly once in each mode change at every
+       corner.
+     - crossing testbench; mode_detect testbench, row mode_select_edges
+   * - P2
+     - The spacing of the thresholds was set on DC trip points. The stages lag
+       the ramp, and with a 50 ns mode change at fs, 85 C, a candidate pair
+       tripped out of order.
+     - serious
+     - Two stages a half instead of three: an early stage for the sending
+       side, well above the late stages of both halves, and the late stage
+       with a delay of about 4 ns to 13 ns between release and mux. The order
+       is measured on the edges of a transient with the regulator's ripple,
+       not on DC trip points.
+     - mode_detect testbench, row mode_order (at least 3 ns at every corner),
+       and the same testbench with 100 ns and 50 ns ramps (development runs)
+   * - P3
+     - A 10 ns mode change puts 2.069 V on ls_up's output stage and 2.050 V on
+       XDP and XCP at tt, because the latch nodes lag the rails through their
+       capacitors. At 30 ns the peak is 1.91 V. This predates the change.
+     - serious
+     - Not repaired. The macro is verified with mode changes of 0.5 us, the
+       longest that the specification allows, and the order of the selects
+       down to 50 ns. Listed in signoff/pending.
+     - none for changes under 0.5 us
+   * - P4
+     - The proposed windows of the three thresholds left 50 mV between
+       neighbours.
+     - minor
+     - Dropped with the middle stage (P2).
+     - mode_detect testbench
+   * - P5
+     - The up cell is tightest at sf, -40 C, 1.62 V and the down cell at fs,
+       85 C, 1.80 V, and the top stages' hysteresis ranged from 16 mV to
+       530 mV.
+     - serious
+     - Both corners are sign-off corners. The early stages have 30 mV to
+       120 mV of hysteresis over the corners.
+     - mode_detect and crossing testbenches at every corner
+   * - P6
+     - Return to stacked, ff, 85 C, input high: sel enables ls_dn's output NAND
+       and moves its mux at once, and dout dips to 0.39 V for 0.16 ns.
+     - minor
+     - Not repaired. The clock is stopped during a mode change, so no access
+       or data is lost. Listed in signoff/pending.
+     - none
+   * - P7
+     - fs, 85 C: leakage of the top late stage's 8 um LVT PMOS sets its
+       falling threshold as low as 51 mV, close to the ripple and the flat
+       current's drop on vmid.
+     - minor
+     - Not repaired (a threshold of the late stage, unchanged here). Listed in
+       signoff/pending.
+     - mode_detect testbench prints the level of every edge
+
+The review found the order of snd, rel and sel to repair both faults of the
+mode change: with ideal ordered selects, no output went wrong in either
+direction at tt, ff, 85 C and ss, -40 C with 0.5 us ramps, nor at tt and ss
+with 30 ns ramps, and every node was driven or held in every window.

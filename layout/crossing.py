@@ -1,5 +1,6 @@
 # Crossing pair layout
 
+import math
 import os
 import sys
 
@@ -65,12 +66,17 @@ def contact_column(cell, x, x_contact, y1, y2):
     return centre
 
 
+def reach(length):
+    """Columns from a source or drain column to the gate; a long gate moves its contacts out."""
+    return max(1, math.ceil((length / 2 + 0.14) / PITCH - 1e-9))
+
+
 def transistor(cell, x, device, flip=False):
     """Draw one MOS whose source column is at x (its drain if flipped); returns the diffusion box."""
     name, kind, width, length, drain, gate, source = device
     left, right = (drain, source) if flip else (source, drain)
-    x_gate = x + PITCH
-    x_right = x + 2 * PITCH
+    x_gate = x + reach(length) * PITCH
+    x_right = x + 2 * reach(length) * PITCH
 
     # Diffusion of the smallest contacted length, as in the schematic's junction areas
     contact_left = x_gate - length / 2 - 0.14
@@ -119,7 +125,7 @@ def island(cell, x, body, kind, devices):
         diff_left, right, height = transistor(cell, x_next, device, flip)
         segment.append((diff_left, right, height))
         top = max(top, height)
-        x_next += 3 * PITCH
+        x_next += (2 * reach(device[3]) + 1) * PITCH
         after_tap = False
 
         # Tie the body again every six devices, well inside the 15 um latch-up reach
@@ -395,8 +401,8 @@ LS_UP_LOWER = [
         ("XSBN", "n", 1.26, 0.15, "sense_b", "sense", "vss"),
         ("XI1N", "n", 1.25, 0.15, "drive_neg", "sense", "vss"),
         ("XI2N", "n", 1.0, 0.15, "drive_pos", "sense_b", "vss"),
-        ("XTBN", "n", 1.5, 0.15, "pass_neg", "stk_b", "drive_neg"),
-        ("XTAN", "n", 1.5, 0.15, "pass_pos", "stk_b", "drive_pos", "flip"),
+        ("XTBN", "n", 1.5, 0.15, "pass_neg", "snd_b", "drive_neg"),
+        ("XTAN", "n", 1.5, 0.15, "pass_pos", "snd_b", "drive_pos", "flip"),
     ]),
     ("nwell", "vdd", [
         ("XQ1P", "p", 1.68, 0.15, "input_b", "in", "vdd"),
@@ -405,10 +411,10 @@ LS_UP_LOWER = [
         ("XSBP", "p", 2.52, 0.15, "sense_b", "sense", "vdd"),
         ("XI1P", "p", 2.5, 0.15, "drive_neg", "sense", "vdd"),
         ("XI2P", "p", 2.0, 0.15, "drive_pos", "sense_b", "vdd"),
-        ("XTBP", "p", 1.5, 0.15, "pass_neg", "stk", "drive_neg"),
-        ("XTAP", "p", 1.5, 0.15, "pass_pos", "stk", "drive_pos", "flip"),
-        ("XHAN", "p", 0.42, 0.15, "pass_neg", "stk_b", "vdd"),
-        ("XHAP", "p", 0.42, 0.15, "pass_pos", "stk_b", "vdd", "flip"),
+        ("XTBP", "p", 1.5, 0.15, "pass_neg", "snd", "drive_neg"),
+        ("XTAP", "p", 1.5, 0.15, "pass_pos", "snd", "drive_pos", "flip"),
+        ("XHAN", "p", 0.42, 0.15, "pass_neg", "snd_b", "vdd"),
+        ("XHAP", "p", 0.42, 0.15, "pass_pos", "snd_b", "vdd", "flip"),
     ]),
     ("nwell", "clamp_neg", [("XBCN", "plvt", 1.5, 0.35, "clamp_neg", "vmid", "pass_neg")]),
     ("nwell", "clamp_pos", [("XBCP", "plvt", 1.5, 0.35, "clamp_pos", "vmid", "pass_pos")]),
@@ -417,24 +423,26 @@ LS_UP_LOWER = [
 LS_UP_UPPER = [
     ("dnw", "vtop", [
         ("pw", "vmid", [
-            ("XHCN", "n", 0.42, 0.15, "clamp_neg", "stk_t", "vmid"),
-            ("XHCP", "n", 0.42, 0.15, "clamp_pos", "stk_t", "vmid", "flip"),
-            ("XRBN", "n", 1.5, 0.15, "restore_neg", "stk_tb", "clamp_neg"),
-            ("XRAN", "n", 1.5, 0.15, "restore_pos", "stk_tb", "clamp_pos", "flip"),
+            ("XHLN", "n", 0.42, 4.0, "clamp_neg_hold", "vtop", "vmid"),
+            ("XHCN", "n", 0.42, 0.15, "clamp_neg", "rel", "clamp_neg_hold"),
+            ("XHCP", "n", 0.42, 0.15, "clamp_pos", "rel", "clamp_pos_hold", "flip"),
+            ("XHLP", "n", 0.42, 4.0, "clamp_pos_hold", "vtop", "vmid", "flip"),
+            ("XRBN", "n", 1.5, 0.15, "restore_neg", "rel_b", "clamp_neg"),
+            ("XRAN", "n", 1.5, 0.15, "restore_pos", "rel_b", "clamp_pos", "flip"),
             ("XEN", "n", 0.42, 0.3, "restore_neg", "restore_pos", "vmid"),
             ("XEP", "n", 0.42, 0.3, "restore_pos", "restore_neg", "vmid", "flip"),
-            ("XHEN", "n", 0.42, 0.15, "restore_neg", "stk_t", "vmid"),
-            ("XHEP", "n", 0.42, 0.15, "restore_pos", "stk_t", "vmid", "flip"),
-            ("XMBN", "n", 0.84, 0.15, "mux_neg", "stk_tb", "restore_neg", "flip"),
+            ("XHEN", "n", 0.42, 0.15, "restore_neg", "rel", "vmid"),
+            ("XHEP", "n", 0.42, 0.15, "restore_pos", "rel", "vmid", "flip"),
+            ("XMBN", "n", 0.84, 0.15, "mux_neg", "sel_b", "restore_neg", "flip"),
             ("XUN", "n", 0.65, 0.15, "out", "mux_neg", "vmid", "flip"),
-            ("XMSN", "n", 0.84, 0.15, "mux_neg", "stk_t", "shift_neg"),
+            ("XMSN", "n", 0.84, 0.15, "mux_neg", "sel", "shift_neg"),
         ]),
         ("nw", "vtop", [
-            ("XMSP", "p", 0.84, 0.15, "mux_neg", "stk_tb", "shift_neg", "flip"),
+            ("XMSP", "p", 0.84, 0.15, "mux_neg", "sel_b", "shift_neg", "flip"),
             ("XUP", "p", 1.3, 0.15, "out", "mux_neg", "vtop"),
-            ("XMBP", "p", 0.84, 0.15, "mux_neg", "stk_t", "restore_neg"),
-            ("XRBP", "p", 1.5, 0.15, "restore_neg", "stk_t", "clamp_neg"),
-            ("XRAP", "p", 1.5, 0.15, "restore_pos", "stk_t", "clamp_pos", "flip"),
+            ("XMBP", "p", 0.84, 0.15, "mux_neg", "sel", "restore_neg"),
+            ("XRBP", "p", 1.5, 0.15, "restore_neg", "rel", "clamp_neg"),
+            ("XRAP", "p", 1.5, 0.15, "restore_pos", "rel", "clamp_pos", "flip"),
             ("XOP", "p", 0.84, 0.15, "shift_neg", "latch_pos", "vtop"),
             ("XLP", "p", 0.42, 0.15, "latch_pos", "latch_neg", "vtop", "flip"),
             ("XLN", "p", 0.42, 0.15, "latch_neg", "latch_pos", "vtop"),
@@ -460,11 +468,13 @@ LS_UP_UPPER = [
 ]
 
 # Tracks from the bottom of the channel up, one band for each row
-# Nets of opposite phase are kept apart by a quiet net or a spare track.
-LS_UP_LOWER_TRACKS = ["in", "input_b", "sense", "sense_b", "vss", "pass_neg", "stk", "pass_pos", "stk_b", "vdd",
+# Nets of opposite phase are kept apart by a quiet net or a spare track. In the
+# up cell the clamp nodes, which only a weak device holds, lie between vtop and
+# vmid, away from the selects whose edges would kick them.
+LS_UP_LOWER_TRACKS = ["in", "input_b", "sense", "sense_b", "vss", "pass_neg", "snd", "pass_pos", "snd_b", "vdd",
                       "clamp_neg", "vmid", "clamp_pos", "drive_neg", "drive_pos"]
-LS_UP_UPPER_TRACKS = ["clamp_neg", "stk_t", "clamp_pos", "restore_neg", "stk_tb", "restore_pos",
-                      "vdd", "drive_pos", None, "drive_neg", "vtop", "vmid"]
+LS_UP_UPPER_TRACKS = ["rel", None, "rel_b", "vtop", "clamp_neg", "clamp_neg_hold", "clamp_pos_hold", "clamp_pos",
+                      "vmid", "restore_neg", "sel", "restore_pos", "sel_b", "vdd", "drive_pos", None, "drive_neg"]
 
 # Tracks behind the upper row, outward, for the nets that the capacitors move and the output stage
 LS_UP_BEHIND = [("out", "shield_neg"), ("mux_neg", "latch_neg"), "shift_neg", None, "latch_pos", "shield_pos"]
@@ -480,29 +490,31 @@ LS_UP_CAPACITORS = [(9.0, "latch_neg", "drive_neg"), (9.0, "latch_pos", "drive_p
 # capacitors beyond them.
 LS_DN_LOWER = [
     ("nwell", "vdd", [
-        ("XHEN", "p", 0.42, 0.15, "restore_neg", "stk_b", "vdd"),
-        ("XHEP", "p", 0.42, 0.15, "restore_pos", "stk_b", "vdd", "flip"),
+        ("XHEN", "p", 0.42, 0.15, "restore_neg", "rel_b", "vdd"),
+        ("XHEP", "p", 0.42, 0.15, "restore_pos", "rel_b", "vdd", "flip"),
         ("XEN", "p", 0.42, 0.3, "restore_neg", "restore_pos", "vdd"),
         ("XEP", "p", 0.42, 0.3, "restore_pos", "restore_neg", "vdd", "flip"),
-        ("XHCN", "p", 0.42, 0.15, "clamp_neg", "stk_b", "vdd"),
-        ("XHCP", "p", 0.42, 0.15, "clamp_pos", "stk_b", "vdd", "flip"),
-        ("XRBP", "p", 0.84, 0.15, "restore_neg", "stk", "clamp_neg"),
-        ("XRAP", "p", 0.84, 0.15, "restore_pos", "stk", "clamp_pos", "flip"),
-        ("XMBP", "p", 0.84, 0.15, "mux_neg", "stk", "restore_neg", "flip"),
+        ("XHLN", "p", 0.42, 4.0, "clamp_neg_hold", "vss", "vdd"),
+        ("XHCN", "p", 0.42, 0.15, "clamp_neg", "rel_b", "clamp_neg_hold"),
+        ("XHCP", "p", 0.42, 0.15, "clamp_pos", "rel_b", "clamp_pos_hold", "flip"),
+        ("XHLP", "p", 0.42, 4.0, "clamp_pos_hold", "vss", "vdd", "flip"),
+        ("XRBP", "p", 0.84, 0.15, "restore_neg", "rel", "clamp_neg"),
+        ("XRAP", "p", 0.84, 0.15, "restore_pos", "rel", "clamp_pos", "flip"),
+        ("XMBP", "p", 0.84, 0.15, "mux_neg", "sel", "restore_neg", "flip"),
         ("XUP", "p", 2.0, 0.15, "out", "mux_neg", "vdd"),
-        ("XMSP", "p", 0.84, 0.15, "mux_neg", "stk_b", "shift_neg", "flip"),
-        ("XOQ", "p", 1.0, 0.15, "shift_neg", "stk", "vdd", "flip"),
+        ("XMSP", "p", 0.84, 0.15, "mux_neg", "sel_b", "shift_neg", "flip"),
+        ("XOQ", "p", 1.0, 0.15, "shift_neg", "sel", "vdd", "flip"),
         ("XOP", "p", 1.68, 0.15, "shift_neg", "latch_pos", "vdd", "flip"),
-        ("XOH", "p", 0.42, 0.15, "output_series", "stk", "vdd"),
+        ("XOH", "p", 0.42, 0.15, "output_series", "sel", "vdd"),
     ]),
     ("sub", "vss", [
-        ("XOS", "n", 1.68, 0.15, "output_series", "stk", "vss", "flip"),
+        ("XOS", "n", 1.68, 0.15, "output_series", "sel", "vss", "flip"),
         ("XON", "n", 1.68, 0.15, "shift_neg", "latch_pos", "output_series", "flip"),
-        ("XMSN", "n", 0.84, 0.15, "mux_neg", "stk", "shift_neg", "flip"),
+        ("XMSN", "n", 0.84, 0.15, "mux_neg", "sel", "shift_neg", "flip"),
         ("XUN", "n", 1.0, 0.15, "out", "mux_neg", "vss"),
-        ("XMBN", "n", 0.84, 0.15, "mux_neg", "stk_b", "restore_neg", "flip"),
-        ("XRBN", "n", 0.84, 0.15, "restore_neg", "stk_b", "clamp_neg"),
-        ("XRAN", "n", 0.84, 0.15, "restore_pos", "stk_b", "clamp_pos", "flip"),
+        ("XMBN", "n", 0.84, 0.15, "mux_neg", "sel_b", "restore_neg", "flip"),
+        ("XRBN", "n", 0.84, 0.15, "restore_neg", "rel_b", "clamp_neg"),
+        ("XRAN", "n", 0.84, 0.15, "restore_pos", "rel_b", "clamp_pos", "flip"),
         ("XLP", "n", 0.42, 0.5, "latch_pos", "latch_neg", "vss"),
         ("XLN", "n", 0.42, 0.5, "latch_neg", "latch_pos", "vss", "flip"),
     ]),
@@ -532,16 +544,16 @@ LS_DN_LOWER = [
 LS_DN_UPPER = [
     ("dnw", "vtop", [
         ("pw", "vmid", [
-            ("XHAN", "n", 0.42, 0.15, "pass_neg", "stk_t", "vmid"),
-            ("XHAP", "n", 0.42, 0.15, "pass_pos", "stk_t", "vmid", "flip"),
+            ("XHAN", "n", 0.42, 0.15, "pass_neg", "snd", "vmid"),
+            ("XHAP", "n", 0.42, 0.15, "pass_pos", "snd", "vmid", "flip"),
             ("XQ1N", "n", 0.84, 0.15, "input_b", "in", "vmid"),
             ("XQ2N", "n", 0.84, 0.15, "sense", "input_b", "vmid"),
             ("XQ3N", "n", 0.42, 0.5, "input_b", "sense", "vmid"),
             ("XSBN", "n", 1.26, 0.15, "sense_b", "sense", "vmid"),
             ("XI1N", "n", 1.25, 0.15, "drive_neg", "sense", "vmid"),
             ("XI2N", "n", 1.0, 0.15, "drive_pos", "sense_b", "vmid"),
-            ("XTBN", "n", 0.84, 0.15, "pass_neg", "stk_tb", "drive_neg"),
-            ("XTAN", "n", 0.84, 0.15, "pass_pos", "stk_tb", "drive_pos", "flip"),
+            ("XTBN", "n", 0.84, 0.15, "pass_neg", "snd_b", "drive_neg"),
+            ("XTAN", "n", 0.84, 0.15, "pass_pos", "snd_b", "drive_pos", "flip"),
         ]),
         ("nw", "vtop", [
             ("XQ1P", "p", 1.68, 0.15, "input_b", "in", "vtop"),
@@ -550,21 +562,22 @@ LS_DN_UPPER = [
             ("XSBP", "p", 2.52, 0.15, "sense_b", "sense", "vtop"),
             ("XI1P", "p", 2.5, 0.15, "drive_neg", "sense", "vtop"),
             ("XI2P", "p", 2.0, 0.15, "drive_pos", "sense_b", "vtop"),
-            ("XTBP", "p", 0.84, 0.15, "pass_neg", "stk_t", "drive_neg"),
-            ("XTAP", "p", 0.84, 0.15, "pass_pos", "stk_t", "drive_pos", "flip"),
+            ("XTBP", "p", 0.84, 0.15, "pass_neg", "snd", "drive_neg"),
+            ("XTAP", "p", 0.84, 0.15, "pass_pos", "snd", "drive_pos", "flip"),
         ]),
     ]),
 ]
 
-LS_DN_LOWER_TRACKS = ["vss", "stk", "stk_b", "restore_neg", "vdd", "restore_pos", "clamp_neg", "vmid",
+LS_DN_LOWER_TRACKS = ["vss", "sel", "sel_b", "clamp_neg_hold", "rel", "rel_b", "clamp_pos_hold", "restore_neg", "vdd",
+                      "restore_pos", "clamp_neg", "vmid",
                       "clamp_pos", "pass_neg", "pass_pos", "drive_neg", None, "drive_pos"]
-LS_DN_UPPER_TRACKS = ["drive_pos", None, "drive_neg", "pass_neg", "stk_tb", "pass_pos", "stk_t",
+LS_DN_UPPER_TRACKS = ["drive_pos", None, "drive_neg", "pass_neg", "snd_b", "pass_pos", "snd",
                       "vmid", "sense_b", "sense", "input_b", "in", "vtop"]
 LS_DN_BEHIND = [("out", "shield_neg"), ("mux_neg", "latch_neg"), "shift_neg", None, "latch_pos",
                 ("output_series", "shield_pos")]
 LS_DN_CAPACITORS = [(9.0, "latch_neg", "drive_neg"), (9.0, "latch_pos", "drive_pos")]
 
-PORTS = ["in", "out", "stk", "stk_b", "stk_t", "stk_tb", "vss", "vdd", "vmid", "vtop"]
+PORTS = ["in", "out", "snd", "snd_b", "rel", "rel_b", "sel", "sel_b", "vss", "vdd", "vmid", "vtop"]
 
 
 def main():

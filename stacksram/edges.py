@@ -1,6 +1,5 @@
 """Slowest input transition of the crossing cells in a transient run"""
 
-import argparse
 import os
 import sys
 
@@ -8,7 +7,7 @@ import numpy as np
 
 from stacksram.netlist import instances, read_text
 from stacksram.rawfile import read_raw
-from stacksram.stress import waveform
+from stacksram.stress import arguments, waveform, write_listing
 
 # Input port and the rails of the domain that drives it
 CELLS = {
@@ -76,12 +75,7 @@ def slowest(cells, vectors):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", help="raw file of the transient, relative to the run folder")
-    parser.add_argument("--deck", default="run.sp", help="deck of the run, relative to the run folder")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
-    parser.add_argument("--name", default="slowest_crossing_edge", help="figure name to print")
-    parser.add_argument("--top", type=int, default=10, help="transitions listed in the report file")
+    parser = arguments(__doc__, "slowest_crossing_edge", "transitions listed in the report file")
     args = parser.parse_args(argv)
 
     # Find the crossings and read the waveforms
@@ -99,10 +93,9 @@ def main(argv=None):
 
     # Report the slowest edge and keep a short list beside the run
     duration, path, direction, end = results[0]
-    listing = os.path.join(args.folder, f"{args.name}.txt")
-    with open(listing, "w") as handle:
-        for value, item, item_direction, item_end in results[:args.top]:
-            handle.write(f"{value * 1e9:.4f} ns  {item} {item_direction} ending at {item_end * 1e9:.3f} ns\n")
+    listing = write_listing(args.folder, args.name,
+                            [f"{value * 1e9:.4f} ns  {item} {item_direction} ending at {item_end * 1e9:.3f} ns"
+                             for value, item, item_direction, item_end in results[:args.top]])
     print(f"{args.name} = {duration * 1e9:.4f}")
     print(f"slowest: {path} {direction}, 10-90 % ending at {end * 1e9:.3f} ns, "
           f"{len(results)} transitions at {len(cells)} crossing inputs, list in {listing}")

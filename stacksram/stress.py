@@ -44,14 +44,28 @@ def peaks(devices, vectors, start=0.0):
     return results
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def arguments(description, name, top_help):
+    """Parser with the options that every post step of a run folder takes."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("raw", help="raw file of the transient, relative to the run folder")
     parser.add_argument("--deck", default="run.sp", help="deck of the run, relative to the run folder")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    parser.add_argument("--name", default=name, help="figure name to print")
+    parser.add_argument("--top", type=int, default=10, help=top_help)
+    return parser
+
+
+def write_listing(folder, name, lines):
+    """Keep the worst cases beside the run, one a line; return the file's path."""
+    listing = os.path.join(folder, f"{name}.txt")
+    with open(listing, "w") as handle:
+        handle.writelines(line + "\n" for line in lines)
+    return listing
+
+
+def main(argv=None):
+    parser = arguments(__doc__, "max_terminal_v", "devices listed in the report file")
     parser.add_argument("--start", type=float, default=0.0, help="ignore time before this (s)")
-    parser.add_argument("--name", default="max_terminal_v", help="figure name to print")
-    parser.add_argument("--top", type=int, default=10, help="devices listed in the report file")
     args = parser.parse_args(argv)
 
     # Expand the deck and read the waveforms
@@ -67,10 +81,9 @@ def main(argv=None):
 
     # Report the worst device and keep a short list beside the run
     peak, device, pair, moment = results[0]
-    listing = os.path.join(args.folder, f"{args.name}.txt")
-    with open(listing, "w") as handle:
-        for value, item, item_pair, item_time in results[:args.top]:
-            handle.write(f"{value:.4f} V  {item.name} ({item.model}) {item_pair} at {item_time * 1e9:.3f} ns\n")
+    listing = write_listing(args.folder, args.name,
+                            [f"{value:.4f} V  {item.name} ({item.model}) {item_pair} at {item_time * 1e9:.3f} ns"
+                             for value, item, item_pair, item_time in results[:args.top]])
     print(f"{args.name} = {peak:.4f}")
     print(f"worst device: {device.name} ({device.model}) {pair} at {moment * 1e9:.3f} ns, "
           f"{len(devices)} devices read, list in {listing}")

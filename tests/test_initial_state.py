@@ -47,7 +47,7 @@ def test_one_node_of_each_pair_is_held():
     text = initial_state.deck_text()
     assert not re.search(r"^\.ic", text, re.M)
     holds = re.findall(r"^(Bhold\d+) (\S+) 0 i = v\(start_hold\) \* \(v\((\S+)\) - ", text, re.M)
-    assert len(holds) == 340
+    assert len(holds) == 342
     assert all(node == sensed for _, node, sensed in holds)
     assert len({name for name, _, _ in holds}) == len(holds)
     assert len({node for _, node, _ in holds}) == len(holds)

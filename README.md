@@ -13,7 +13,7 @@ The macro is delivered as hand-written ngspice subcircuits (cells/ and levels/),
          project act gate)                          (4 bits x 4 columns x 16 rows)
                                                     replica --> sense_amp x4
  dout <-- kit pin buffers <------------ ls_dn x4 <----------------------+
-          mode_detect (senses vmid and vdd) --> stk, stk_b, stk_t, stk_tb --> every crossing
+          mode_detect (senses vmid and vdd) --> snd, rel, sel for each half --> every crossing
 ```
 
 | pin | direction | domain | function |
@@ -29,6 +29,8 @@ The macro is delivered as hand-written ngspice subcircuits (cells/ and levels/),
 | vmid, vtop | supply | top | VDD and 2 VDD stacked, 0 V and VDD flat |
 
 A cycle works as follows. The controller registers row, col and wr at the rising clock edge, and din on writes and idle cycles only, so that a read leaves the data crossings still. The act gate, a project cell in the bottom domain, latches ce while the clock is low and raises act on the same edge. Precharge is released as act arrives in the top domain, and the wordline, write-driver and replica enables follow after an enable delay that outlasts the slowest static crossing. A read ends its wordline pulse when the replica bitline fires the sense amplifiers, and a write after a fixed top-domain delay. act falls with the clock, or after the act gate's own delay (4.7 ns at ff to 10 ns at ss, the act gate alone in development runs of 2026-12-21) if the clock stops high, and precharge returns.
+
+The mode detector senses vmid in each domain and needs no pin. Each crossing has a sending side, in the domain that drives it, and a receiving side, and each side takes its own selects from the detector half in its own domain. On a change to flat, the sending side opens its bypass first (snd, from an early stage near VDD less a threshold), the receiving side lets go of its holders when vmid has fallen to between 0.06 V and 0.53 V, depending on the corner (rel), and its output mux moves to the bypass some 4 ns to 13 ns later (sel). On the return to stacked the order is reversed. No bypass path is then ever selected while it still carries a held level, and the macro keeps its contents through a change made with the clock stopped. The order holds for mode changes of 0.5 us down to 50 ns (mode detector notes, Ordered selects for each side).
 
 ## Results
 
@@ -62,18 +64,18 @@ layout/crossing.py draws one up and one down crossing cell device by device with
 | check | ls_up | ls_dn | run |
 |---|---|---|---|
 | DRC, KLayout deck and Magic full rules | clean | clean | CI run |
-| LVS | 54 devices, 10 ports match | 55 devices, 10 ports match | CI run |
-| area (um2) | 1994 | 2688 | CI run |
-| extracted wiring (fF) | 247 | 253 | CI run |
+| LVS | 56 devices, 12 ports match | 57 devices, 12 ports match | CI run |
+| area (um2) | 2524 | 3209 | CI run |
+| extracted wiring (fF) | 274 | 276 | CI run |
 | shield well tied to vss (planted fault) | caught by LVS | | CI run |
 
-Its row, crossing_terminal_v, runs the crossing testbench on the extracted pair with ideal mode selects, and gives 1.967 V at tt, 1.804 V at ss, 1.971 V at ff, 1.812 V at sf and 1.961 V at fs against 1.98 V (CI run; signoff/crossing.toml ends in SIGNOFF PASS). The own rows of the crossing testbenches in signoff/stacksram.toml run the same cells with the mode detector (CI run):
+Its row, crossing_terminal_v, runs the crossing testbench on the extracted pair with ideal mode selects, and gives 1.967 V at tt, 1.804 V at ss, 1.971 V at ff, 1.811 V at sf and 1.961 V at fs against 1.98 V (CI run; signoff/crossing.toml ends in SIGNOFF PASS). The own rows of the crossing testbenches in signoff/stacksram.toml run the same cells with the mode detector (CI run):
 
 | own row | limit | worst | where | status |
 |---|---|---|---|---|
 | crossing_terminal_v (V) | at most 1.98 | 1.971 | ff | met |
 | crossing_flips, crossing_output_errors, crossing_wrong_start | 0 | 0 | every corner | met |
-| crossing_mode_change, outputs off their level | 0 | 4 | tt, ff, fs | missed, pending |
+| crossing_mode_change, outputs off their level | 0 | 0 | every corner | met |
 | crossing_flat_terminal_v (V) | at most 1.98 | 2.025 | fs | missed, pending |
 | crossing_flat_wrong_start | 0 | 0 | every corner | met |
 | crossing_edge_terminal_v, 1 ps to 100 ns input edges (V) | at most 1.98 | 1.982 | tt, 100 ns | missed, pending |
@@ -82,6 +84,8 @@ Its row, crossing_terminal_v, runs the crossing testbench on the extracted pair 
 | crossing_edge_errors | 0 | 0 | every corner and edge | met |
 | crossing_mismatch_terminal_v, 10 samples at ss (V) | at most 1.98 | 1.795 | ss | met |
 | crossing_mismatch_flips, crossing_mismatch_outputs, crossing_mismatch_wrong_start | 0 | 0 | ss, every sample | met |
+| mode_order, smallest gap between the ordered selects (ns) | at least 3 | 4.03 | ff | met |
+| mode_select_edges, mode_select_missing | 0 | 0 | every corner | met |
 
 The down cell's shield-gated pull-up takes 1.982 V at tt when its input edge lasts 100 ns, and three recorded attempts did not bring that under without slowing read access past its limit. The crossing cell therefore has a maximum input transition of 3 ns (10 % to 90 % at its input). The transition sweep holds the limit up to three times that at every corner, and the stress testbench measures every crossing input of the macro (stacksram/edges.py), whose slowest edge is 0.14 ns to 0.25 ns over the corners.
 
@@ -126,4 +130,4 @@ Figures are from the CI run of 2026-12-21 described under Results. The whole `.c
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason. `make corners` runs the crossing, offset, access and start-up testbenches outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors); its last run, with the drawn crossing cells, missed read_access at ss with low resistors and capacitors (8.18 ns) and crossing_terminal_v at ss, 1.80 V, -40 C (1.988 V), and both stand in signoff/pending (Corner crossings, Results with the drawn crossing cells). Design failures and their fixes are kept as notes under doc/notes, and the design review of the architecture is in doc/design_review.rst.
+Everything that is not met or not built yet is listed in signoff/pending with its reason. `make corners` runs the crossing, offset, access and start-up testbenches outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors); its last run, with the cells redrawn for ordered selects, missed read_access at ss with low resistors and capacitors (8.16 ns) and crossing_terminal_v at ss, 1.80 V, -40 C (1.988 V), and both stand in signoff/pending (Corner crossings, Results with the ordered selects). Design failures and their fixes are kept as notes under doc/notes, and the design reviews are in doc/design_review.rst.

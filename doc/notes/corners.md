@@ -68,3 +68,23 @@ Two rows miss here that are met at the sign-off corners, and both stand in signo
 - crossing_terminal_v is 1.988 V at ss_high_cold, on the shield PMOS XSP of a down crossing, drain-source, and the transition sweep there reaches 1.979 V with a 10 ns edge, 1.982 V with a 30 ns edge and 1.987 V with a 100 ns edge on the same device. Edges up to 10 ns, three times the cell's maximum input transition, stay under the limit there. The schematic cells with estimated wiring gave 1.938 V and 1.964 V at this corner. Not mended yet.
 
 crossing_flat_terminal_v at ff_rc_high and crossing_mode_change miss here as they do at the sign-off corners, where their rows already stand in signoff/pending. The flat access stretch row misses as in CI.
+
+## Results with the ordered selects
+
+Development run of `make corners` on 2026-12-22 with the cells redrawn for ordered selects and the new mode detector (about 25 minutes on 8 cores). The make target again ends with an error because rows miss.
+
+| row | ss | ff_low_hot | ss_rc_low | ff_rc_high | ss_high_cold | limit |
+|---|---|---|---|---|---|---|
+| read_access (ns) | 7.89 | 4.93 | 8.16 | 4.08 | 5.73 | at most 8 |
+| bitline_differential (mV) | 257 | 214 | 262 | 234 | 279 | at least 120 |
+| flat_access (ns), stretch | 13.04 | 6.99 | 13.19 | 5.62 | 9.05 | at most 4 |
+| sense_offset_sigma (mV), 100 samples | 5.43 | 5.93 | 5.43 | 6.04 | 5.84 | at most 10 |
+| startup and startup_selects, stacked and flat | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| crossing_terminal_v (V) | 1.804 | 1.781 | 1.833 | 1.962 | 1.988 | at most 1.98 |
+| crossing_edge_terminal_v (V), worst edge | 1.801 | 1.789 | 1.833 | 1.953 | 1.987 | at most 1.98 |
+| crossing_edge_bound_terminal_v (V), edges to 10 ns | 1.798 | 1.783 | 1.825 | 1.953 | 1.980 | at most 1.98 |
+| crossing_flat_terminal_v (V) | 1.763 | 1.795 | 1.760 | 2.013 | 1.982 | at most 1.98 |
+| crossing_mode_change, outputs off their level | 0 | 0 | 0 | 0 | 0 | 0 |
+| crossing flips, outputs, wrong starts, edge errors | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The ordered selects hold at every crossing: no output leaves its level through either mode change, and every select of the macro comes up at its level in both modes. read_access at ss_rc_low (8.16 ns) and crossing_terminal_v at ss_high_cold (1.988 V, the down crossing's shield PMOS XSP, drain-source) still miss as before and stay in signoff/pending. At ss_high_cold the transition sweep also reaches 1.9802 V with a 10 ns edge, against 1.9751 V with a 3 ns edge, so the maximum input transition of 3 ns holds there with a factor of a little over two rather than three. The crossing testbench misses at that corner with the fastest edges as well. crossing_flat_terminal_v misses at ff_rc_high and ss_high_cold, as its row does at the sign-off corners.

@@ -184,6 +184,12 @@ Three recorded attempts on the 100 ns case (the drive sizes of the table under R
 | sf | 1.839 | 1.824 | 1.830 |
 | fs | 1.968 | 1.969 | 1.963 |
 
-At the crossings of make corners, the 10 ns edge gives 1.979 V at ss, 1.80 V, -40 C (development run of 2026-12-21), where the crossing testbench misses with fast edges as well (Corner crossings).
+At the crossings of make corners, the 10 ns edge gives 1.9802 V at ss, 1.80 V, -40 C, and the 3 ns edge 1.9751 V (development run of 2026-12-22 with the cells redrawn for ordered selects), so the bound holds there with a factor of a little over two. The crossing testbench misses at that corner with fast edges as well (Corner crossings).
 
 Row crossing_edge_bound_terminal_v holds the sweep up to 10 ns, and row crossing_input_edge holds the macro to the bound: the stress testbench's post step (stacksram/edges.py) measures every full 10 % to 90 % transition at the input of every crossing cell, against the rails of the domain that drives it, over the whole run with both mode changes. The stress testbenches of the CI run of 2026-12-21, read again with it, give 0.15 ns at tt, 0.22 ns at ss, 0.14 ns at ff, 0.25 ns at sf and 0.14 ns at fs, each on a down crossing's rising input (84 to 88 transitions at 16 inputs). Row crossing_edge_terminal_v stays in the sweep up to 100 ns, unmet and listed with its three attempts.
+
+## Redrawn with ordered selects
+
+Each cell now has separate selects for its sending side (snd), its receiving side's holders and restore gates (rel) and its output mux (sel), twelve ports in all, and each clamp holder is a short switch in series with a weak device of L 4 um that is always on (mode detector notes, Ordered selects for each side). layout/crossing.py draws a long device with its source and drain columns moved out to clear the gate, five columns from it for L 4 um. In the up cell the clamp nodes, which only the weak devices hold, run between the vtop and vmid tracks. With rel on the track beside them, as first drawn, the fall of rel kicked a clamp node below vmid and put 2.058 V on a restore gate, source-body, at tt (crossing testbench on the extracted cells, development run of 2026-12-22).
+
+The cells are DRC clean and LVS matched with 56 devices (ls_up) and 57 devices (ls_dn), measure 2524 um2 and 3209 um2, and carry 274 fF and 276 fF of extracted wiring. The crossing pair alone gives 1.967 V at tt, 1.804 V at ss, 1.971 V at ff, 1.811 V at sf and 1.961 V at fs (signoff/crossing.toml, development run of 2026-12-22). The crossing testbench with the mode detector gives at most 1.971 V (ff), with no output off its level through either mode change at any corner (development runs of 2026-12-22).

@@ -123,5 +123,7 @@ The ss figure is from the CI run of 2026-12-21, which gave the same figures as t
 | act gate in place of the kit cells | 1.968 at tt from 20 ns on | row decoder enable delay, drain-source, 1581 ns | stress testbench, development run of 2026-12-21 |
 | drawn crossing cells | 1.988 at tt | shield pull-down XDN of the dout1 down crossing, gate-source, 1625 ns | CI run of 2026-12-21 |
 | drawn cells resized for their wiring | 2.005 at sf | output PMOS XOP of the act up crossing, drain-gate, 848.4 ns, flat | CI run of 2026-12-21 |
+| cells redrawn for ordered selects, clamp nodes beside the select tracks | 2.026 at sf | the same device, 848.5 ns, flat | stress testbench, development runs of 2026-12-22 |
+| the same, clamp nodes between vtop and vmid | 1.976 at tt, met at every corner | shield PMOS XSP of the down crossings, drain-source, 64.4 ns | stress testbench, development runs of 2026-12-22 |
 
-The best whole-macro figure with the drawn cells is that of the last row, which meets the limit at tt, ss, ff and fs and misses it at sf.
+With the last row the row is met at every corner: 1.976 V at tt, 1.843 V at ss, 1.960 V at ff, 1.967 V at sf and 1.944 V at fs. At sf the act crossing in flat mode is still the worst device, 13 mV under the limit. Its latch node is held low by the flat-mode pull-down until the bypass has turned the restored nodes, so it has risen only part of the way when the next falling drive couples it below vmid, and the peak moves by tens of millivolts with the wiring around the restored nodes, as the last two rows show.

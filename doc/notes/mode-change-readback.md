@@ -39,9 +39,9 @@ The replica also fires sense enable when wr falls while the replica bit line is 
 
 With the column periphery and controller changes described in the top-rail current note, the same sequence gives 4 wrong bits at ss (stress testbench, development run on 2026-12-21). The spurious write then overwrote bits 0 and 2 of row 15, column 3, and the held word again became 1111, so the count moves with the partial levels of that write.
 
-The mode detector now selects the shifter before vmid reaches VDD/2 at every corner (see the mode detector notes), and the wrong access after the return to stacked is gone at ss. The change to flat then takes an access of its own at ss: while the top half is flat and the bottom half still stacked, every up output is forced high, and when the top half switches, each output mux hands over to a restored node that was held at vmid. A hold-off of every access for a fixed time after the top half switches was proposed and reviewed, and dropped, because the forced-high window outlasts any such delay (design review, G1 to G3). The repair that remains is an order of the two detector halves for each cell's sending and receiving side, with the restore holders released before the output mux moves.
+The mode detector now selects the shifter before vmid reaches VDD/2 at every corner (see the mode detector notes), and the wrong access after the return to stacked is gone at ss. The change to flat then takes an access of its own at ss: while the top half is flat and the bottom half still stacked, every up output is forced high, and when the top half switches, each output mux hands over to a restored node that was held at vmid. A hold-off of every access for a fixed time after the top half switches was proposed and reviewed, and dropped, because the forced-high window outlasts any such delay (design review, G1 to G3). The repair is an order of the two detector halves for each cell's sending and receiving side, with the restore holders released before the output mux moves (last row below).
 
-The case stays in the stress testbench's bit_errors figure and in the open items until it reads 0 at every corner.
+The case stays in the stress testbench's bit_errors figure, held by the row stress_readback.
 
 ## Attempts so far
 
@@ -52,5 +52,6 @@ The case stays in the stress testbench's bit_errors figure and in the open items
 | mode detector halves switching before vmid reaches VDD/2 | 4 at ss | the change to flat, while the top half is flat and the bottom half still stacked | stress testbench, development run of 2026-12-21 |
 | drawn crossing cells | 4 at tt, ss, sf and fs, 6 at ff | the same | CI run of 2026-12-21 |
 | drawn cells resized for their wiring | 4 at tt, ff, sf and fs | the same | stress testbench, development runs of 2026-12-21 |
+| ordered selects for each side of every crossing | 0 at every corner | none | stress testbench, development runs of 2026-12-22 |
 
-None of these changed the cause, which is the order of the detector halves against each cell's sending and receiving side. The crossing testbench shows the same fault as 2 to 4 outputs off their level during a mode change (row crossing_mode_change), and the stress testbench will read 0 only when that row is met.
+The first five did not change the cause, which is the order of the detector halves against each cell's sending and receiving side. The last row is the repair: each crossing now takes an early select for its sending side, and a release and a mux select for its receiving side, both from the late stage of the receiving half, so that a bypass path is never selected while it carries a held level (mode detector notes, Ordered selects for each side). The crossing testbench showed the same fault as 2 to 4 outputs off their level during a mode change, and its row crossing_mode_change is met at every corner with the repair.

@@ -34,3 +34,30 @@ When the receiving half switches to flat, the mux moves to a restored node that 
 Both faults are open. Separate early and late selects for the sending and receiving side of each cell would fix the first, but they change the cell's ports and the macro's wiring. Releasing the restore holders one gate delay before the mux moves would fix the second.
 
 On the whole macro (stress testbench at ss, development run on 2026-12-21) the lower thresholds removed the wrong access after the return to stacked, but row 15, column 3 still reads 1111 where 1010 was written, first at the flat read after the change to flat. The macro takes an access while the up outputs glitch in the change to flat, which matches the mux handover above. The stress figure of that run is 1.979 V, in the row decoder.
+
+## Ordered selects for each side
+
+Each half of the detector now gives three selects, and each crossing takes the ones that fit its sides. The sending side of a crossing (the bottom half for an up cell, the top half for a down cell) takes snd, from an early stage that trips near VDD less a threshold. The receiving side takes rel for its clamp holders, restore gates and restore holders, and sel for its output mux (and, in the down cell, the output NAND and its holds), both from the late stage above. rel lets go at once when the late stage says flat and holds again only after a delay, and sel moves to the bypass only after that delay and returns at once, so that the mux never takes a restored node before it has settled.
+
+| stage | devices | purpose |
+|---|---|---|
+| early, bottom | LVT NMOS 0.42/4 against LVT PMOS 4/0.5, PMOS 0.42/8 feedback | snd of every up crossing |
+| early, top | LVT NMOS 16/0.5 against LVT PMOS 1.68/2, NMOS 0.42/8 feedback | snd_t of every down crossing |
+| late, each half | as before | rel and sel |
+| delay, each half | two inverters of L 0.5 um, each into a 100 fF MIM capacitor | rel held late, sel moved late |
+
+Both early stages use LVT devices on both sides, so that they have no dead band at 1.62 V and -40 C. A first delay of four inverters of L 2 um without capacitors kicked its own nodes 0.36 V past vtop through the gate-drain capacitance of the long devices when the late stage switched (2.19 V at tt), so each stage now charges a capacitor.
+
+The mode_detect testbench runs the detector alone through both mode changes, with the rails at their worst difference and vmid through the regulator's 100 ohm with its ripple, and each select loaded with 120 fF. It gives these levels of vmid at each edge and these gaps (development runs of 2026-12-22):
+
+| corner | snd, down and up (V) | snd_t (V) | rel (V) | rel_t (V) | smallest gap (ns) |
+|---|---|---|---|---|---|
+| tt | 1.23, 1.30 | 1.25, 1.32 | 0.41, 0.57 | 0.31, 0.43 | 4.9, mux to hold, up cell |
+| ss | 0.92, 1.00 | 1.04, 1.16 | 0.35, 0.63 | 0.47, 0.65 | 9.0, mux to hold, up cell |
+| ff | 1.39, 1.44 | 1.30, 1.36 | 0.37, 0.51 | 0.12, 0.23 | 4.0, mux to hold, up cell |
+| sf | 0.87, 0.93 | 1.10, 1.23 | 0.33, 0.56 | 0.52, 0.69 | 6.9, mux to hold, up cell |
+| fs | 1.45, 1.51 | 1.24, 1.30 | 0.42, 0.58 | 0.06, 0.19 | 5.1, release to mux, up cell |
+
+The sending side of every cell opens 85 ns to 390 ns before its receiving side lets go, and closes 65 ns to 370 ns after the receiving side holds again. Row mode_order holds the smallest of the eight gaps to 3 ns, and two more rows count selects that switch twice in one ramp or not at all. With ramps of 100 ns and 50 ns in place of 0.5 us, the smallest gap is 6.8 ns and 3.8 ns at sf, 8.9 ns and 5.7 ns at ss, and 5.0 ns and 5.1 ns at fs, and no select switches twice (the same testbench with its ramp edited, development runs of 2026-12-22).
+
+The clamp holders of both cells are now a short switch in series with a weak device that is always on (L 4 um). Between snd and rel the sending side passes its levels while the receiving side is still held, and with the earlier holders of L 0.15 um the clamp that passes a high then fought its holder with its source junction forward-biased, about 27 uA a crossing at tt and 40 uA at ff. The weak holder gives way, and the clamp node follows the pass node until the restore gates open. A first weak holder of L 4 um switched by rel itself kicked the clamp node 0.5 V below vmid through its own gate capacitance when rel fell (2.32 V on the restore gate XRAP, source-body, at tt), so the long device is now on all the time and only the short switch moves.

@@ -118,5 +118,6 @@ These are the attempts on this row so far:
 | crossing of stress attempt 4 and three small cuts, schematic cells with estimated wire loads | 119.8, met | development run of 2026-12-21 |
 | the same cells drawn and extracted | 152.2 | CI run of 2026-12-21 |
 | drawn cells resized for their wiring | 148.1 | development run of 2026-12-21 |
+| cells redrawn for ordered selects | 148.2 | current testbench, development run of 2026-12-22 |
 
 The excess over the schematic lies in the crossings' wiring, about 28 uA. The wiring-scaling runs in the crossing layout note put a layout with half the wiring at about 108 fC and 75 fC per edge, which would still leave the row about 10 uA over, so the other lines of the budget (row decoder 26.6 uA, column periphery 34.0 uA) must also come down.
