@@ -34,26 +34,26 @@ The mode detector senses vmid in each domain and needs no pin. Each crossing has
 
 ## Results
 
-The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-21, with the testbenches' starting state held by released conductances and the shortened ripple testbench, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. signoff/crossing.toml ended in SIGNOFF PASS and signoff/stacksram.toml in SIGNOFF OPEN: every row that failed is listed in signoff/pending.
+The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-22, at the commit that ordered the mode selects of every crossing, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. signoff/crossing.toml ended in SIGNOFF PASS and signoff/stacksram.toml in SIGNOFF OPEN: every row that failed is listed in signoff/pending.
 
 | row | limit | tt | ss | ff | sf | fs | status | run |
 |---|---|---|---|---|---|---|---|---|
 | function_typical, bit errors of 16 words written then read | 0 | 0 | | | | | met | CI run |
 | function, the same at every corner | 0 | 0 | 0 | 0 | 0 | 0 | met | CI run |
-| read_access, clock to dout, stacked (ns) | at most 8 | 4.76 | 7.87 | 4.11 | 7.25 | 4.78 | met | CI run |
-| bitline_differential at sense enable (mV) | at least 120 | 256 | 260 | 234 | 277 | 218 | met | CI run |
-| flat_access, clock to dout, flat (ns), stretch | at most 4 | 6.81 | 13.00 | 5.53 | 12.51 | 6.59 | missed | CI run |
-| ripple_access, change with 100 mV ripple (%) | at most 15 | | 10.8 | | | | met | CI run |
+| read_access, clock to dout, stacked (ns) | at most 8 | 4.76 | 7.89 | 4.11 | 7.23 | 4.78 | met | CI run |
+| bitline_differential at sense enable (mV) | at least 120 | 256 | 257 | 234 | 277 | 218 | met | CI run |
+| flat_access, clock to dout, flat (ns), stretch | at most 4 | 6.89 | 13.04 | 5.61 | 12.42 | 6.74 | missed | CI run |
+| ripple_access, change with 100 mV ripple (%) | at most 15 | | 11.1 | | | | met | CI run |
 | checkerboard, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | CI run |
 | sense_offset_sigma, 100 samples (mV) | at most 10 | 6.27 | | | | | met | CI run |
-| terminal_voltage, worst terminal pair (V) | at most 1.98 | 1.977 | 1.835 | 1.962 | 2.005 | 1.945 | missed at sf, pending | CI run |
-| stress_readback, bit errors after the mode changes | 0 | 4 | 4 | 4 | 4 | 4 | missed, pending | CI run |
+| terminal_voltage, worst terminal pair (V) | at most 1.98 | 1.976 | 1.843 | 1.960 | 1.967 | 1.944 | met | CI run |
+| stress_readback, bit errors after the mode changes | 0 | 0 | 0 | 0 | 0 | 0 | met | CI run |
 | startup, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | CI run |
-| top_rail_current (uA) | at most 120 | 148.1 | | | | | missed, pending | CI run |
+| top_rail_current (uA) | at most 120 | 148.2 | | | | | missed, pending | CI run |
 | model_agreement, read_failure | | | | | | | not built, pending | none |
 | logic_bench, logic_reset, flow rows | | | | | | | not built, pending | none |
 
-Before the crossing cells were drawn, their schematics with estimated wire loads gave 5.65 ns of read access at ss and 119.8 uA of top-rail current at tt (development runs of 2026-12-21). The drawn cells carry several times the wiring that was estimated on their key nets, and were resized for it (doc/notes/crossing-layout.md). The top-rail current and the terminal voltage at sf are still open with the resized cells, and the read-back after a mode change with every cell so far.
+Before the crossing cells were drawn, their schematics with estimated wire loads gave 5.65 ns of read access at ss and 119.8 uA of top-rail current at tt (development runs of 2026-12-21). The drawn cells carry several times the wiring that was estimated on their key nets, and were resized for it (doc/notes/crossing-layout.md). The top-rail current is still open with the drawn cells. The read-back after a mode change is met since every crossing takes ordered selects for its sending and receiving side.
 
 ## The crossing pair
 
@@ -76,16 +76,16 @@ Its row, crossing_terminal_v, runs the crossing testbench on the extracted pair 
 | crossing_terminal_v (V) | at most 1.98 | 1.971 | ff | met |
 | crossing_flips, crossing_output_errors, crossing_wrong_start | 0 | 0 | every corner | met |
 | crossing_mode_change, outputs off their level | 0 | 0 | every corner | met |
-| crossing_flat_terminal_v (V) | at most 1.98 | 2.025 | fs | missed, pending |
+| crossing_flat_terminal_v (V) | at most 1.98 | 2.030 | fs | missed, pending |
 | crossing_flat_wrong_start | 0 | 0 | every corner | met |
 | crossing_edge_terminal_v, 1 ps to 100 ns input edges (V) | at most 1.98 | 1.982 | tt, 100 ns | missed, pending |
-| crossing_edge_bound_terminal_v, 1 ps to 10 ns input edges (V) | at most 1.98 | 1.973 | ff, 3 ns | met |
+| crossing_edge_bound_terminal_v, 1 ps to 10 ns input edges (V) | at most 1.98 | 1.972 | ff, 10 ns | met |
 | crossing_input_edge, slowest crossing input of the macro (ns) | at most 3 | 0.25 | sf | met |
 | crossing_edge_errors | 0 | 0 | every corner and edge | met |
-| crossing_mismatch_terminal_v, 10 samples at ss (V) | at most 1.98 | 1.795 | ss | met |
+| crossing_mismatch_terminal_v, 10 samples at ss (V) | at most 1.98 | 1.798 | ss | met |
 | crossing_mismatch_flips, crossing_mismatch_outputs, crossing_mismatch_wrong_start | 0 | 0 | ss, every sample | met |
 | mode_order, smallest gap between the ordered selects (ns) | at least 3 | 4.03 | ff | met |
-| mode_select_edges, mode_select_missing | 0 | 0 | every corner | met |
+| mode_select_edges, mode_select_missing, startup_selects | 0 | 0 | every corner | met |
 
 The down cell's shield-gated pull-up takes 1.982 V at tt when its input edge lasts 100 ns, and three recorded attempts did not bring that under without slowing read access past its limit. The crossing cell therefore has a maximum input transition of 3 ns (10 % to 90 % at its input). The transition sweep holds the limit up to three times that at every corner, and the stress testbench measures every crossing input of the macro (stacksram/edges.py), whose slowest edge is 0.14 ns to 0.25 ns over the corners.
 
@@ -107,26 +107,27 @@ make check
 
 ## Run cost
 
-The cost of the whole macro is set by two things. ngspice reads the macro's MOS (3330 with the resized drawn crossing cells) in about 70 s, because each kit MOS carries its own copies of 48 binned model cards (CI run of 2026-12-20), and each run needs about 2.8 GB (2.85 GB for the access run at ss, measured by hand on 2026-12-21), which limits CI to seven parallel runs. Each ngspice run is single-threaded, so its wall time equals its CPU time (1238 s of user time against 1245 s of wall time in a development run of the function testbench at tt, measured with /usr/bin/time). Until the CI run below, the operating point cost another 5 to 15 minutes of every macro run, because ngspice scans the whole matrix for every .ic node at every operating-point iteration; the starting state is now held by conductances that are released in the first 10 ps, and the operating point takes seconds (Transient options of the macro testbenches, The operating point).
+The cost of the whole macro is set by two things. ngspice reads the macro's MOS (3418 with the crossing cells redrawn for ordered selects) in about 70 s, because each kit MOS carries its own copies of 48 binned model cards (CI run of 2026-12-20), and each run needs about 2.8 GB (2.85 GB for the access run at ss, measured by hand on 2026-12-21), which limits CI to seven parallel runs. Each ngspice run is single-threaded, so its wall time equals its CPU time (1238 s of user time against 1245 s of wall time in a development run of the function testbench at tt, measured with /usr/bin/time). Until the CI run below, the operating point cost another 5 to 15 minutes of every macro run, because ngspice scans the whole matrix for every .ic node at every operating-point iteration; the starting state is now held by conductances that are released in the first 10 ps, and the operating point takes seconds (Transient options of the macro testbenches, The operating point).
 
 | testbench | simulated | runs | wall time of one run (s) | all runs (CPU min) |
 |---|---|---|---|---|
-| function | 34 cycles | 5 | 1470 to 1686 | 130 |
-| checker | 34 cycles | 10 | 1334 to 1564 | 241 |
-| access | 6 cycles | 5 | 290 to 345 | 26 |
-| access_flat | 6 cycles | 5 | 303 to 333 | 26 |
-| stress | 11 cycles and 2 ramps of 0.5 us | 5 | 663 to 770 | 60 |
-| startup | 2 cycles and a ramp | 10 | 142 to 186 | 28 |
-| ripple | 17 cycles | 1 | 920 | 15 |
-| current | 12 cycles | 1 | 622 | 10 |
-| offset | one resolve | 100 | 3 to 6 | 7 |
-| crossing | two pairs, 1225 ns with 2 ramps | 5 | 52 to 69 | 5 |
-| crossing_flat | one pair, 250 ns | 5 | 10 to 12 | 1 |
-| crossing_edge | one pair, one edge each way | 35 | 2 to 89 | 11 |
-| crossing_mismatch | one pair, 280 ns | 10 | 6 to 9 | 1 |
-| crossing_pair (signoff/crossing.toml) | two drawn pairs, 1225 ns with 2 ramps | 5 | 59 to 68 | 5 |
+| function | 34 cycles | 5 | 1603 to 1914 | 144 |
+| checker | 34 cycles | 10 | 1437 to 2212 | 317 |
+| access | 6 cycles | 5 | 321 to 371 | 29 |
+| access_flat | 6 cycles | 5 | 334 to 408 | 31 |
+| stress | 11 cycles and 2 ramps of 0.5 us | 5 | 749 to 839 | 66 |
+| startup | 2 cycles and a ramp | 10 | 172 to 241 | 33 |
+| ripple | 17 cycles | 1 | 1293 | 22 |
+| current | 12 cycles | 1 | 634 | 11 |
+| offset | one resolve | 100 | 3 to 7 | 8 |
+| mode_detect | the detector alone, 1250 ns with 2 ramps | 5 | 6 to 10 | 1 |
+| crossing | two pairs, 1225 ns with 2 ramps | 5 | 75 to 87 | 7 |
+| crossing_flat | one pair, 250 ns | 5 | 14 to 17 | 1 |
+| crossing_edge | one pair, one edge each way | 35 | 3 to 127 | 17 |
+| crossing_mismatch | one pair, 280 ns | 10 | 10 to 14 | 2 |
+| crossing_pair (signoff/crossing.toml) | two drawn pairs, 1225 ns with 2 ramps | 5 | 82 to 90 | 7 |
 
-Figures are from the CI run of 2026-12-21 described under Results. The whole `.ci/run` took 5218 s (87 minutes) and about 568 CPU minutes on 8 cores, with `signoff run -j 5` for the crossing pair and `signoff run -j 7` for the macro, against the aim of 100 minutes. The CI run before it, with .ic lines and the 22-cycle ripple testbench, took 6884 s and 741 CPU minutes and ended when the ripple run at ss reached its 30-minute limit. The checker testbench now takes 42% of the CPU: it holds the 32 operations that its row names (the checkerboard and its inverse written and read on rows 0 and 15) and two cycles around them.
+Figures are from the CI run of 2026-12-22 described under Results. The whole `.ci/run` took 6256 s (104 minutes) and about 630 CPU minutes on 8 cores, with `signoff run -j 5` for the crossing pair and `signoff run -j 7` for the macro. That is over the aim of 100 minutes, and it stands in signoff/pending. The testbench runs took 11 % to 40 % longer than in the CI run of 2026-12-21 (5218 s, 568 CPU minutes), among them the offset runs of the unchanged sense amplifier (17 % longer). The first 40 ns of the checker run at tt, rerun from the decks of both CI runs side by side on an idle machine, took 29 s and 31 s of simulation. That points to the machine's speed during the run for most of the difference, and to the 88 MOS that the mode detector and the crossing cells gained for about 7 %. The checker testbench takes half of the CPU: it holds the 32 operations that its row names (the checkerboard and its inverse written and read on rows 0 and 15) and two cycles around them.
 
 ## Open items
 
