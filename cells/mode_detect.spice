@@ -11,7 +11,7 @@ XBN flat vmid vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8
 XBP flat vmid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, sets the falling threshold
 XBH flat stk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on only in flat mode, gives about 0.15 V of hysteresis
 XSN stk flat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the delay and the two gates
-XSP stk flat vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSP stk flat vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
 
 * Sense vmid in the bottom domain, early stage
 * Both devices are LVT, so the stage has no dead band at 1.62 V and -40 C. It
@@ -31,7 +31,7 @@ XNBP snd_b snd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * later, so that the mux never takes a restored node before it has settled.
 * Each stage charges a MIM capacitor, which also keeps the gate-drain coupling
 * of the next gates from kicking the slow node past its rail.
-XD1N stk_d1 stk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with XCD1, about 4 ns at ss
+XD1N stk_d1 stk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with XCD1, about 5 ns a stage at ss
 XD1P stk_d1 stk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XD1N
 XCD1 stk_d1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
 XD2N stk_d stk_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XD1N
@@ -66,10 +66,10 @@ XLBP sel_b sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XTP stacked vdd vtop vtop sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ LVT and wide, rising threshold 0.14 V (fs, 85 C) to 0.65 V (ss, -40 C)
 XTN stacked vdd vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down, sets the falling threshold
 XTH stacked stk_tb vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on only in flat mode, hysteresis
-XTBN stk_tb stacked vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTBP stk_tb stacked vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTBN stk_tb stacked vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one inverter and the feedback gate
+XTBP stk_tb stacked vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
 XTTN stk_t stk_tb vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the delay and the two gates
-XTTP stk_t stk_tb vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTTP stk_t stk_tb vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
 
 * Sense vdd in the top domain, early stage
 * Mirror of the bottom early stage, for the sending side of a down crossing.
