@@ -423,9 +423,9 @@ was done follow.
      - Clamp holders of a short switch in series with a weak device that is
        always on (L 4 um), which gives way to the clamp. The crossing
        testbench with four crossings and the detector draws 35 uA to 49 uA
-       from vdd in that window at tt and ff. In the stress testbench every
+       from vdd in that window at tt and ff, and in the stress testbench every
        select of the macro switches exactly once in each mode change at every
-       corner.
+       corner (development runs of 2026-12-22).
      - crossing testbench; mode_detect testbench, row mode_select_edges
    * - P2
      - The spacing of the thresholds was set on DC trip points. The stages lag
