@@ -60,6 +60,6 @@ The mode_detect testbench runs the detector alone through both mode changes, wit
 
 The sending side of every cell opens 85 ns to 390 ns before its receiving side lets go, and closes 65 ns to 370 ns after the receiving side holds again. Row mode_order holds the smallest of the eight gaps to 3 ns, and two more rows count selects that switch twice in one ramp or not at all. With ramps of 100 ns and 50 ns in place of 0.5 us, the smallest gap is 6.8 ns and 3.8 ns at sf, 8.9 ns and 5.7 ns at ss, and 5.0 ns and 5.1 ns at fs, and no select switches twice (the same testbench with its ramp edited, development runs of 2026-12-22).
 
-The clamp holders of both cells are now a short switch in series with a weak device that is always on (L 4 um). Between snd and rel the sending side passes its levels while the receiving side is still held, and with the earlier holders of L 0.15 um the clamp that passes a high then fought its holder with its source junction forward-biased, about 27 uA a crossing at tt and 40 uA at ff. The weak holder gives way, and the clamp node follows the pass node until the restore gates open. A first weak holder of L 4 um switched by rel itself kicked the clamp node 0.5 V below vmid through its own gate capacitance when rel fell (2.32 V on the restore gate XRAP, source-body, at tt), so the long device is now on all the time and only the short switch moves.
+The clamp holders of both cells are now a short switch in series with a weak device that is always on (L 4 um). Between snd and rel the sending side passes its levels while the receiving side is still held, and with the earlier holders of L 0.15 um the clamp that passes a high then fought its holder with its source junction forward-biased, about 27 uA a crossing at tt and 40 uA at ff in the runs of the review of the ordered mode selects. The weak holder gives way, and the clamp node follows the pass node until the restore gates open. A first weak holder of L 4 um switched by rel itself kicked the clamp node 0.5 V below vmid through its own gate capacitance when rel fell (2.32 V on the restore gate XRAP, source-body, at tt), so the long device is now on all the time and only the short switch moves.
 
 Two more failures came up while the early stages were built. With only the late stages given a starting state, the operating point left the top early stage at its metastable point at ss (its node 0.63 V over vmid, with its feedback on), and the crossing testbench then stopped at 15 ns with a time step too small. Every testbench now starts both early stages in the mode of its rails, by .ic in the crossing testbenches and by a hold in the macro testbenches. Feedback devices of L 20 um in the early stages also stopped the crossing testbench at ss with a time step too small, at the moment the top early stage switched, and L 8 um does not. The stack nodes of the release NAND and the select NOR float while both their inputs are off, and one reached 1.951 V drain-source at tt, so each carries a MOS capacitor of 1 by 1 um and the gates are narrower (crossing testbench, development runs of 2026-12-22).
