@@ -64,7 +64,7 @@ crossing: build
 # Shortest benches at the crossings of the supply, temperature and passive ranges
 # Slow and cold is the ss corner of the sign-off; the others are in benches/corners.toml.
 corners: build
-	signoff sim benches/corners.toml crossing crossing_flat crossing_edge access access_flat startup offset \
+	signoff sim benches/corners.toml crossing crossing_flat crossing_edge checker startup offset \
 	  --corner ss,ff_low_hot,ss_rc_low,ff_rc_high,ss_high_cold -j 7 --out build/corners
 
 clean:
