@@ -66,6 +66,7 @@ def write_listing(folder, name, lines):
 def main(argv=None):
     parser = arguments(__doc__, "max_terminal_v", "devices listed in the report file")
     parser.add_argument("--start", type=float, default=0.0, help="ignore time before this (s)")
+    parser.add_argument("--within", help="judge only the devices of this instance, such as xmacro.xarray")
     args = parser.parse_args(argv)
 
     # Expand the deck and read the waveforms
@@ -73,8 +74,10 @@ def main(argv=None):
     raw = os.path.join(args.folder, args.raw)
     print(f"stress: reading {deck} and {raw}", file=sys.stderr)
     devices = flatten(read_text(deck))
+    if args.within:
+        devices = [device for device in devices if device.name.startswith(args.within.lower() + ".")]
     if not devices:
-        print("stress: the deck holds no MOS", file=sys.stderr)
+        print(f"stress: the deck holds no MOS{' in ' + args.within if args.within else ''}", file=sys.stderr)
         return 1
     vectors = read_raw(raw)
     results = peaks(devices, vectors, args.start)

@@ -130,3 +130,24 @@ def test_unknown_kit_transistor_fails():
 def test_capacitor_is_passed_over():
     deck = DECK.replace(".ends", "XC1 a c sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n.ends")
     assert len(flatten(deck)) == 2
+
+
+def test_within_judges_one_instance_alone(tmp_path, capsys):
+    # A second instance of the pair carries the worst pair, 5 V on its X2
+    deck = DECK.replace("xtop na nc nb pair", "xtop na nc nb pair\nxother na nd nb pair")
+    vectors = {"time": TIME, "v(na)": NA, "v(nb)": NB, "v(nc)": NC, "v(nd)": [0.0, 0.0, -4.5],
+               "v(xtop.n)": NN, "v(xother.n)": NN}
+    (tmp_path / "run.sp").write_text(deck)
+    write_raw(tmp_path / "case.raw", vectors)
+    assert stress.main(["case.raw", "--folder", str(tmp_path)]) == 0
+    assert "max_terminal_v = 5.0000" in capsys.readouterr().out
+    assert stress.main(["case.raw", "--folder", str(tmp_path), "--within", "xtop"]) == 0
+    out = capsys.readouterr().out
+    assert "max_terminal_v = 3.0000" in out and "xtop.x2" in out
+    assert stress.main(["case.raw", "--folder", str(tmp_path), "--within", "xOther", "--name", "other_v"]) == 0
+    assert "other_v = 5.0000" in capsys.readouterr().out
+
+
+def test_within_an_instance_that_is_not_there_fails(tmp_path):
+    assert run_case(tmp_path) == 0
+    assert stress.main(["case.raw", "--folder", str(tmp_path), "--within", "xto"]) == 1
