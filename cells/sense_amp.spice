@@ -35,6 +35,18 @@ Xbn_n set outn vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 Xbp_p rst outp vtop vtop sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbp_n rst outp vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* hold x1 and x2 at vmid once decided
+* The input device on a data line that the cell pulls close to vmid cuts off
+* while the word line is still up, and its x node floated 0.23 V below vmid at
+* -40 C, under an off latch NMOS with vtop on its drain. Each hold is gated by
+* the inverter of its own latch node, so it acts only after the decision. Its
+* sae switch opens before the reset, because the input pair stays on across
+* the precharged data lines and one hold would keep the other side from resetting.
+Xhsw_x1 x1 sae hold_x1 vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little load on sae
+Xhold_x1 hold_x1 rst vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little load on rst
+Xhsw_x2 x2 sae hold_x2 vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little load on sae
+Xhold_x2 hold_x2 set vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest device, little load on set
+
 * hold dout while sae is low
 Xhold_set dout_b set vmid vmid sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ overpowers the keeper
 Xhold_rst dout rst vmid vmid sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ overpowers the keeper
@@ -48,6 +60,8 @@ Cw_outp outp vmid 0.5f
 Cw_outn outn vmid 0.5f
 Cw_x1 x1 vmid 0.3f
 Cw_x2 x2 vmid 0.3f
+Cw_hold_x1 hold_x1 vmid 0.2f
+Cw_hold_x2 hold_x2 vmid 0.2f
 Cw_set set vmid 0.3f
 Cw_rst rst vmid 0.3f
 Cw_dout_b dout_b vmid 0.3f

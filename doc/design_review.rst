@@ -482,3 +482,22 @@ The review found the order of snd, rel and sel to repair both faults of the
 mode change: with ideal ordered selects, no output went wrong in either
 direction at tt, ff, 85 C and ss, -40 C with 0.5 us ramps, nor at tt and ss
 with 30 ns ramps, and every node was driven or held in every window.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Stacked read at 1.80 V, -40 C: a sense amplifier's x node floats 0.22 V
+       below vmid, putting 1.998 V across the off latch NMOS.
+     - minor
+     - Holds on x1 and x2 after the decision, opened by sae.
+     - row cold_read_array_terminal_v
