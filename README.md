@@ -131,4 +131,4 @@ Figures are from the CI run of 2026-12-22 described under Results. The whole `.c
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason. `make corners` runs the crossing, offset, access and start-up testbenches outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors); its last run, with the cells redrawn for ordered selects, missed read_access at ss with low resistors and capacitors (8.16 ns) and crossing_terminal_v at ss, 1.80 V, -40 C (1.988 V), and both stand in signoff/pending (Corner crossings, Results with the ordered selects). Design failures and their fixes are kept as notes under doc/notes, and the design reviews are in doc/design_review.rst.
+Everything that is not met or not built yet is listed in signoff/pending with its reason. `make corners` runs the crossing, offset, checkerboard and start-up testbenches outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors); its last run, with the cells redrawn for ordered selects, missed read_access at ss with low resistors and capacitors (8.16 ns) and crossing_terminal_v at ss, 1.80 V, -40 C (1.988 V), and both stand in signoff/pending (Corner crossings, Results with the ordered selects). Design failures and their fixes are kept as notes under doc/notes, and the design reviews are in doc/design_review.rst.
