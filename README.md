@@ -36,6 +36,8 @@ The mode detector senses vmid in each domain and needs no pin. Each crossing has
 
 The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-22, at the commit that ordered the mode selects of every crossing, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. signoff/crossing.toml ended in SIGNOFF PASS and signoff/stacksram.toml in SIGNOFF OPEN: every row that failed is listed in signoff/pending.
 
+Read access is given for each dout driving one sky130_fd_sc_hd__inv_2 input through 10 fF of wire, the load of every macro testbench. A heavier load adds to it.
+
 | row | limit | tt | ss | ff | sf | fs | status | run |
 |---|---|---|---|---|---|---|---|---|
 | function_typical, bit errors of 16 words written then read | 0 | 0 | | | | | met | CI run |
@@ -93,6 +95,8 @@ The down cell's shield-gated pull-up takes 1.982 V at tt when its input edge las
 
 The macro needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with the packages in requirements.txt, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item listed in signoff/pending, which CI prints.
 
+Ramp vdd, vmid and vtop from 0 V together, with vtop - vmid never above VDD, as the start-up testbench does in 200 ns (vtop at twice vmid when stacked, vtop at vdd with vmid at 0 V when flat). No other power-up order has been simulated. Applying vtop first puts the whole of vtop - vmid across the thin-oxide devices of the top domain.
+
 Run one write and read pass of the whole macro at the typical corner, printing every word read back:
 
 ```
@@ -131,4 +135,4 @@ Figures are from the CI run of 2026-12-22 described under Results. The whole `.c
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason. `make corners` runs the crossing, offset, checkerboard and start-up testbenches outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors); its last run, with the cells redrawn for ordered selects, missed read_access at ss with low resistors and capacitors (8.16 ns) and crossing_terminal_v at ss, 1.80 V, -40 C (1.988 V), and both stand in signoff/pending (Corner crossings, Results with the ordered selects). Design failures and their fixes are kept as notes under doc/notes, and the design reviews are in doc/design_review.rst.
+Everything that is not met or not built yet is listed in signoff/pending with its reason. `make corners` runs the crossing, offset, checkerboard and start-up testbenches outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors); its last run, with the cells redrawn for ordered selects, missed read_access at ss with low resistors and capacitors (8.16 ns) and crossing_terminal_v at ss, 1.80 V, -40 C (1.988 V), and both stand in signoff/pending (Corner crossings, Results with the ordered selects). crossing_terminal_v misses at 1.80 V and -40 C with typical and fast devices too, on the same down crossing's shield PMOS XSP (1.996 V with tt devices and 1.991 V with ff devices in the crossing testbench, development runs of 2026-12-22), so no device corner is safe when cold at the highest supply. Design failures and their fixes are kept as notes under doc/notes, and the design reviews are in doc/design_review.rst.

@@ -87,4 +87,4 @@ Development run of `make corners` on 2026-12-22 with the cells redrawn for order
 | crossing_mode_change, outputs off their level | 0 | 0 | 0 | 0 | 0 | 0 |
 | crossing flips, outputs, wrong starts, edge errors | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The ordered selects hold at every crossing: no output leaves its level through either mode change, and every select of the macro comes up at its level in both modes. read_access at ss_rc_low (8.16 ns) and crossing_terminal_v at ss_high_cold (1.988 V, the down crossing's shield PMOS XSP, drain-source) still miss as before and stay in signoff/pending. At ss_high_cold the transition sweep also reaches 1.9802 V with a 10 ns edge, against 1.9751 V with a 3 ns edge, so the maximum input transition of 3 ns holds there with a factor of a little over two rather than three. The crossing testbench misses at that corner with the fastest edges as well. crossing_flat_terminal_v misses at ff_rc_high and ss_high_cold, as its row does at the sign-off corners.
+The ordered selects hold at every crossing: no output leaves its level through either mode change, and every select of the macro comes up at its level in both modes. read_access at ss_rc_low (8.16 ns) and crossing_terminal_v at ss_high_cold (1.988 V, the down crossing's shield PMOS XSP, drain-source) still miss as before and stay in signoff/pending. At ss_high_cold the transition sweep also reaches 1.9802 V with a 10 ns edge, against 1.9751 V with a 3 ns edge, so the maximum input transition of 3 ns holds there with a factor of a little over two rather than three. The crossing testbench misses at that corner with the fastest edges as well. The same device misses at 1.80 V and -40 C with typical and fast devices as well: the crossing testbench gives 1.996 V with tt devices and 1.991 V with ff devices and low resistors and capacitors there (development runs of 2026-12-22), so no device corner is safe when cold at the highest supply. crossing_flat_terminal_v misses at ff_rc_high and ss_high_cold, as its row does at the sign-off corners.
