@@ -1,13 +1,11 @@
 """Read access and bitline differential over every read of a macro testbench"""
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
-from stacksram.patterns import PERIOD_NS, parse, schedule
-from stacksram.rawfile import read_raw
+from stacksram.patterns import PERIOD_NS, schedule
+from stacksram.readback import load_run, run_arguments
 
 EDGE_BEFORE_NS = 1.0
 SENSE = "xmacro.xarray.sae"
@@ -117,16 +115,10 @@ def measure(operations, vectors, clock="clk", supply="vdd", pins="dout{bit}"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("operations", help="operation file of the pattern")
-    parser.add_argument("raw", help="raw file of the run, relative to the run folder")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args(argv)
+    args = run_arguments(__doc__).parse_args(argv)
 
     # Measure every read of the pattern
-    with open(args.operations) as handle:
-        operations = parse(handle.read())
-    vectors = read_raw(os.path.join(args.folder, args.raw))
+    operations, vectors = load_run(args)
     access, split, report = measure(operations, vectors)
     for line in report:
         print(f"access: {line}")

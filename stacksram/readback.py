@@ -53,16 +53,27 @@ def count_errors(operations, vectors, supply="vdd", pins="dout{bit}"):
     return errors, report, len(reads)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def run_arguments(description):
+    """Parser for a pattern's operation file and the raw file of its run."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("operations", help="operation file of the pattern")
     parser.add_argument("raw", help="raw file of the run, relative to the run folder")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--name", default="bit_errors")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def load_run(args):
+    """Return the operations and the waveforms that run_arguments names."""
     with open(args.operations) as handle:
         operations = parse(handle.read())
-    vectors = read_raw(os.path.join(args.folder, args.raw))
+    return operations, read_raw(os.path.join(args.folder, args.raw))
+
+
+def main(argv=None):
+    parser = run_arguments(__doc__)
+    parser.add_argument("--name", default="bit_errors")
+    args = parser.parse_args(argv)
+    operations, vectors = load_run(args)
     errors, report, count = count_errors(operations, vectors)
     for line in report:
         print(f"readback: {line}")
