@@ -34,7 +34,7 @@ The mode detector senses vmid in each domain and needs no pin. Each crossing has
 
 ## Results
 
-The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-22, at the commit that ordered the mode selects of every crossing, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. signoff/crossing.toml ended in SIGNOFF PASS and signoff/stacksram.toml in SIGNOFF OPEN: every row that failed is listed in signoff/pending.
+The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-22, at the commit after the sense amplifiers gained their x-node holds (the commit that shares the parsing of a pattern and its run), whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. signoff/crossing.toml ended in SIGNOFF PASS and signoff/stacksram.toml in SIGNOFF OPEN: every row that failed is listed in signoff/pending.
 
 Read access is given for each dout driving one sky130_fd_sc_hd__inv_2 input through 10 fF of wire, the load of every macro testbench. A heavier load adds to it.
 
@@ -42,18 +42,27 @@ Read access is given for each dout driving one sky130_fd_sc_hd__inv_2 input thro
 |---|---|---|---|---|---|---|---|---|
 | function_typical, bit errors of 16 words written then read | 0 | 0 | | | | | met | CI run |
 | function, the same at every corner | 0 | 0 | 0 | 0 | 0 | 0 | met | CI run |
-| read_access, clock to dout, stacked (ns) | at most 8 | 4.76 | 7.89 | 4.11 | 7.23 | 4.78 | met | CI run |
-| bitline_differential at sense enable (mV) | at least 120 | 256 | 257 | 234 | 277 | 218 | met | CI run |
-| flat_access, clock to dout, flat (ns), stretch | at most 4 | 6.89 | 13.04 | 5.61 | 12.42 | 6.74 | missed | CI run |
-| ripple_access, change with 100 mV ripple (%) | at most 15 | | 11.1 | | | | met | CI run |
+| read_access, clock to dout, every read of the checkerboard, stacked (ns) | at most 8 | 4.77 | 7.90 | 4.11 | 7.25 | 4.79 | met | CI run |
+| bitline_differential at sense enable, every read of the checkerboard (mV) | at least 120 | 261 | 263 | 238 | 285 | 220 | met | CI run |
+| flat_access, clock to dout, every read of the checkerboard, flat (ns), stretch | at most 4 | 6.83 | 12.86 | 5.56 | 12.23 | 6.68 | missed | CI run |
+| ripple_access, change with 100 mV ripple (%) | at most 15 | | 11.0 | | | | met | CI run |
 | checkerboard, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | CI run |
-| sense_offset_sigma, 100 samples (mV) | at most 10 | 6.27 | | | | | met | CI run |
-| terminal_voltage, worst terminal pair (V) | at most 1.98 | 1.976 | 1.843 | 1.960 | 1.967 | 1.944 | met | CI run |
+| sense_offset_sigma, 100 samples (mV) | at most 10 | 6.28 | | | | | met | CI run |
+| terminal_voltage, worst terminal pair (V) | at most 1.98 | 1.978 | 1.843 | 1.962 | 1.966 | 1.943 | met | CI run |
 | stress_readback, bit errors after the mode changes | 0 | 0 | 0 | 0 | 0 | 0 | met | CI run |
 | startup, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | CI run |
-| top_rail_current (uA) | at most 120 | 148.2 | | | | | missed, pending | CI run |
+| top_rail_current (uA) | at most 120 | 148.7 | | | | | missed, pending | CI run |
 | model_agreement, read_failure | | | | | | | not built, pending | none |
 | logic_bench, logic_reset, flow rows | | | | | | | not built, pending | none |
+
+The macro is also read at 1.80 V and -40 C, where no sign-off corner lies, by the cold read testbench (two stacked writes and a read of each value on every bit, each device corner with its own resistors and capacitors):
+
+| own row | limit | tt | ss | ff | status | run |
+|---|---|---|---|---|---|---|
+| cold_read_array_terminal_v, array and periphery without the crossing cells (V) | at most 1.98 | 1.950 | 1.965 | 1.953 | met | CI run |
+| cold_read_terminal_v, whole macro (V) | at most 1.98 | 2.007 | 1.998 | 2.019 | missed, pending | CI run |
+
+The whole macro misses there on the down crossing's shield PMOS XSP, drain-source, which is the crossing cell's miss at 1.80 V and -40 C (Open items). The sense amplifiers hold their x nodes at vmid once they have decided, so that no latch NMOS sees more than the limit in these reads (doc/notes/sense-amp-cold-read.md).
 
 Before the crossing cells were drawn, their schematics with estimated wire loads gave 5.65 ns of read access at ss and 119.8 uA of top-rail current at tt (development runs of 2026-12-21). The drawn cells carry several times the wiring that was estimated on their key nets, and were resized for it (doc/notes/crossing-layout.md). The top-rail current is still open with the drawn cells. The read-back after a mode change is met since every crossing takes ordered selects for its sending and receiving side.
 
@@ -89,7 +98,7 @@ Its row, crossing_terminal_v, runs the crossing testbench on the extracted pair 
 | mode_order, smallest gap between the ordered selects (ns) | at least 3 | 4.03 | ff | met |
 | mode_select_edges, mode_select_missing, startup_selects | 0 | 0 | every corner | met |
 
-The down cell's shield-gated pull-up takes 1.982 V at tt when its input edge lasts 100 ns, and three recorded attempts did not bring that under without slowing read access past its limit. The crossing cell therefore has a maximum input transition of 3 ns (10 % to 90 % at its input). The transition sweep holds the limit up to three times that at every corner, and the stress testbench measures every crossing input of the macro (stacksram/edges.py), whose slowest edge is 0.14 ns to 0.25 ns over the corners.
+The down cell's shield-gated pull-up takes 1.982 V at tt when its input edge lasts 100 ns, and three recorded attempts did not bring that under without slowing read access past its limit. The crossing cell therefore has a maximum input transition of 3 ns (10 % to 90 % at its input). The transition sweep holds the limit up to three times that at every corner, and the stress testbench measures every crossing input of the macro (stacksram/edges.py), whose slowest edge is 0.13 ns to 0.25 ns over the corners.
 
 ## Getting started
 
@@ -111,27 +120,26 @@ make check
 
 ## Run cost
 
-The cost of the whole macro is set by two things. ngspice reads the macro's MOS (3418 with the crossing cells redrawn for ordered selects) in about 70 s, because each kit MOS carries its own copies of 48 binned model cards (CI run of 2026-12-20), and each run needs about 2.8 GB (2.85 GB for the access run at ss, measured by hand on 2026-12-21), which limits CI to seven parallel runs. Each ngspice run is single-threaded, so its wall time equals its CPU time (1238 s of user time against 1245 s of wall time in a development run of the function testbench at tt, measured with /usr/bin/time). Until the CI run below, the operating point cost another 5 to 15 minutes of every macro run, because ngspice scans the whole matrix for every .ic node at every operating-point iteration; the starting state is now held by conductances that are released in the first 10 ps, and the operating point takes seconds (Transient options of the macro testbenches, The operating point).
+The cost of the whole macro is set by two things. ngspice reads the macro's MOS (3426 with the sense amplifiers' x-node holds) in about 70 s, because each kit MOS carries its own copies of 48 binned model cards (CI run of 2026-12-20), and each run needs about 2.8 GB (2.85 GB for a run of the former access testbench at ss, measured by hand on 2026-12-21), which limits CI to seven parallel runs. Each ngspice run is single-threaded, so its wall time equals its CPU time (1238 s of user time against 1245 s of wall time in a development run of the function testbench at tt, measured with /usr/bin/time). Until the CI run below, the operating point cost another 5 to 15 minutes of every macro run, because ngspice scans the whole matrix for every .ic node at every operating-point iteration; the starting state is now held by conductances that are released in the first 10 ps, and the operating point takes seconds (Transient options of the macro testbenches, The operating point).
 
 | testbench | simulated | runs | wall time of one run (s) | all runs (CPU min) |
 |---|---|---|---|---|
-| function | 34 cycles | 5 | 1603 to 1914 | 144 |
-| checker | 34 cycles | 10 | 1437 to 2212 | 317 |
-| access | 6 cycles | 5 | 321 to 371 | 29 |
-| access_flat | 6 cycles | 5 | 334 to 408 | 31 |
-| stress | 11 cycles and 2 ramps of 0.5 us | 5 | 749 to 839 | 66 |
-| startup | 2 cycles and a ramp | 10 | 172 to 241 | 33 |
-| ripple | 17 cycles | 1 | 1293 | 22 |
-| current | 12 cycles | 1 | 634 | 11 |
-| offset | one resolve | 100 | 3 to 7 | 8 |
-| mode_detect | the detector alone, 1250 ns with 2 ramps | 5 | 6 to 10 | 1 |
-| crossing | two pairs, 1225 ns with 2 ramps | 5 | 75 to 87 | 7 |
-| crossing_flat | one pair, 250 ns | 5 | 14 to 17 | 1 |
-| crossing_edge | one pair, one edge each way | 35 | 3 to 127 | 17 |
-| crossing_mismatch | one pair, 280 ns | 10 | 10 to 14 | 2 |
-| crossing_pair (signoff/crossing.toml) | two drawn pairs, 1225 ns with 2 ramps | 5 | 82 to 90 | 7 |
+| function | 34 cycles | 5 | 841 to 984 | 75 |
+| checker | 34 cycles | 10 | 848 to 997 | 151 |
+| stress | 11 cycles and 2 ramps of 0.5 us | 5 | 441 to 492 | 39 |
+| cold_read | 5 cycles | 3 | 184 to 187 | 9 |
+| startup | 2 cycles and a ramp | 10 | 99 to 148 | 19 |
+| ripple | 17 cycles | 1 | 559 | 9 |
+| current | 12 cycles | 1 | 451 | 7 |
+| offset | one resolve | 100 | 2 to 4 | 4 |
+| mode_detect | the detector alone, 1250 ns with 2 ramps | 5 | 5 to 7 | under 1 |
+| crossing | two pairs, 1225 ns with 2 ramps | 5 | 36 to 44 | 3 |
+| crossing_flat | one pair, 250 ns | 5 | 7 to 8 | under 1 |
+| crossing_edge | one pair, one edge each way | 35 | 1 to 78 | 9 |
+| crossing_mismatch | one pair, 280 ns | 10 | 5 | under 1 |
+| crossing_pair (signoff/crossing.toml) | two drawn pairs, 1225 ns with 2 ramps | 5 | 29 to 32 | 2 |
 
-Figures are from the CI run of 2026-12-22 described under Results. The whole `.ci/run` took 6256 s (104 minutes) and about 630 CPU minutes on 8 cores, with `signoff run -j 5` for the crossing pair and `signoff run -j 7` for the macro. That is over the aim of 100 minutes, and it stands in signoff/pending. The testbench runs took 11 % to 40 % longer than in the CI run of 2026-12-21 (5218 s, 568 CPU minutes), among them the offset runs of the unchanged sense amplifier (17 % longer). The first 40 ns of the checker run at tt, rerun from the decks of both CI runs side by side on an idle machine, took 29 s and 31 s of simulation. That points to the machine's speed during the run for most of the difference, and to the 88 MOS that the mode detector and the crossing cells gained for about 7 %. The checker testbench takes half of the CPU: it holds the 32 operations that its row names (the checkerboard and its inverse written and read on rows 0 and 15) and two cycles around them.
+Figures are from the CI run of 2026-12-22 described under Results. The whole `.ci/run` took 3014 s (50 minutes) and 334 CPU minutes of user time on 8 cores, with `signoff run -j 5` for the crossing pair and `signoff run -j 7` for the macro. The CI run before it, on the same day with the access testbenches (60 CPU minutes) and without the cold read testbench, took 6256 s and about 630 CPU minutes, and its function runs took 1603 s to 1914 s against 841 s to 984 s here with almost the same netlist. Most of that difference is therefore the machine's speed during the run, which has varied by a factor of two between CI runs, so the time of the next run cannot be taken from this one. The checker testbench takes nearly half of the CPU: it holds the 32 operations that its row names (the checkerboard and its inverse written and read on rows 0 and 15) and two cycles around them.
 
 ## Open items
 
