@@ -3,8 +3,8 @@ StackSRAM stacked read terminal-voltage testbench
 .include $ROOT/benches/fixture.spice
 
 * Run without device bypass
-* With bypass, gmin stepping at -40 C and 1.80 V with typical devices ends in a
-* false operating point, with the bottom-domain pins at mid-supply.
+* With bypass, gmin stepping at -40 C and 1.80 V with typical or fast devices
+* ends in a false operating point, with the bottom-domain pins at mid-supply.
 .option klu
 
 * Start every latch in the stacked state
@@ -24,6 +24,7 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 .model pattern d_source(input_file="$ROOT/build/vectors/cold_read.vec")
 
 .control
+* Cap the step at 100 ps so that no short peak is stepped over
 tran 1n 100n 0 100p
 write cold_read.raw
 .endc

@@ -27,7 +27,7 @@ def clock():
     return wave
 
 
-def case(delays=(5.0, 5.0), late_bit=None, late=0.0, split=0.25, polarity=1.0):
+def case(delays=(5.0, 5.0), late_bit=None, late=0.0, split=0.25, polarity=1.0, second_split=None):
     """Pins that rise after the read at 60 ns and fall after the one at 80 ns."""
     vectors = {"time": TIME, "v(clk)": clock(), "v(vdd)": np.full(len(TIME), VDD),
                "v(vmid)": np.full(len(TIME), VDD), "v(vtop)": np.full(len(TIME), 2 * VDD)}
@@ -47,7 +47,7 @@ def case(delays=(5.0, 5.0), late_bit=None, late=0.0, split=0.25, polarity=1.0):
             if col == 0:
                 blb = blb - polarity * ramp(61 * NS, 2.1 * NS, 0.0, split)
             if col == 3:
-                bl = bl - polarity * ramp(81 * NS, 2.1 * NS, 0.0, split)
+                bl = bl - polarity * ramp(81 * NS, 2.1 * NS, 0.0, split if second_split is None else second_split)
             vectors[f"v(xmacro.xarray.xbit{bit}.bl{col})"] = bl
             vectors[f"v(xmacro.xarray.xbit{bit}.blb{col})"] = blb
     return vectors
@@ -72,6 +72,22 @@ def test_slowest_bit_counts():
     for bit in (0, 3):
         delay, _, _ = access.measure(OPERATIONS, case(delays=(3.0, 3.0), late_bit=bit, late=2.5))
         assert delay == pytest.approx(5.5 * NS, abs=0.02 * NS)
+
+
+def test_smallest_split_in_either_order():
+    # The smaller split comes in the first read, then in the second
+    _, first, _ = access.measure(OPERATIONS, case(split=0.15, second_split=0.30))
+    _, second, _ = access.measure(OPERATIONS, case(split=0.30, second_split=0.15))
+    assert first == pytest.approx(0.15, abs=0.005)
+    assert second == pytest.approx(0.15, abs=0.005)
+
+
+def test_pin_that_ends_on_the_wrong_side_fails():
+    # dout1 rises on the read of 1111 but glitches back low before the sample
+    vectors = case()
+    vectors["v(dout1)"] = vectors["v(dout1)"] - ramp(70 * NS, 0.2 * NS, 0.0, VDD)
+    with pytest.raises(ValueError, match="dout1 ends its last edge away"):
+        access.measure(OPERATIONS, vectors)
 
 
 def test_swapped_bitlines_give_a_negative_split():
