@@ -34,7 +34,7 @@ The mode detector senses vmid in each domain and needs no pin. Each crossing has
 
 ## Results
 
-The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-22, at the commit after the sense amplifiers gained their x-node holds (the commit that shares the parsing of a pattern and its run), whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. signoff/crossing.toml ended in SIGNOFF PASS and signoff/stacksram.toml in SIGNOFF OPEN: every row that failed is listed in signoff/pending.
+The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-22, at the commit that adds the last tests of the access measurement, after the sense amplifiers gained their x-node holds, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. signoff/crossing.toml ended in SIGNOFF PASS and signoff/stacksram.toml in SIGNOFF OPEN: every row that failed is listed in signoff/pending.
 
 Read access is given for each dout driving one sky130_fd_sc_hd__inv_2 input through 10 fF of wire, the load of every macro testbench. A heavier load adds to it.
 
@@ -124,22 +124,22 @@ The cost of the whole macro is set by two things. ngspice reads the macro's MOS 
 
 | testbench | simulated | runs | wall time of one run (s) | all runs (CPU min) |
 |---|---|---|---|---|
-| function | 34 cycles | 5 | 841 to 984 | 75 |
-| checker | 34 cycles | 10 | 848 to 997 | 151 |
-| stress | 11 cycles and 2 ramps of 0.5 us | 5 | 441 to 492 | 39 |
-| cold_read | 5 cycles | 3 | 184 to 187 | 9 |
-| startup | 2 cycles and a ramp | 10 | 99 to 148 | 19 |
-| ripple | 17 cycles | 1 | 559 | 9 |
-| current | 12 cycles | 1 | 451 | 7 |
-| offset | one resolve | 100 | 2 to 4 | 4 |
-| mode_detect | the detector alone, 1250 ns with 2 ramps | 5 | 5 to 7 | under 1 |
-| crossing | two pairs, 1225 ns with 2 ramps | 5 | 36 to 44 | 3 |
-| crossing_flat | one pair, 250 ns | 5 | 7 to 8 | under 1 |
-| crossing_edge | one pair, one edge each way | 35 | 1 to 78 | 9 |
-| crossing_mismatch | one pair, 280 ns | 10 | 5 | under 1 |
-| crossing_pair (signoff/crossing.toml) | two drawn pairs, 1225 ns with 2 ramps | 5 | 29 to 32 | 2 |
+| function | 34 cycles | 5 | 802 to 930 | 71 |
+| checker | 34 cycles | 10 | 783 to 904 | 140 |
+| stress | 11 cycles and 2 ramps of 0.5 us | 5 | 385 to 426 | 34 |
+| cold_read | 5 cycles | 3 | 176 to 184 | 9 |
+| startup | 2 cycles and a ramp | 10 | 83 to 120 | 16 |
+| ripple | 17 cycles | 1 | 509 | 8 |
+| current | 12 cycles | 1 | 378 | 6 |
+| offset | one resolve | 100 | 2 to 4 | 5 |
+| mode_detect | the detector alone, 1250 ns with 2 ramps | 5 | 4 | under 1 |
+| crossing | two pairs, 1225 ns with 2 ramps | 5 | 29 to 32 | 3 |
+| crossing_flat | one pair, 250 ns | 5 | 6 to 7 | under 1 |
+| crossing_edge | one pair, one edge each way | 35 | 1 to 59 | 8 |
+| crossing_mismatch | one pair, 280 ns | 10 | 5 to 6 | under 1 |
+| crossing_pair (signoff/crossing.toml) | two drawn pairs, 1225 ns with 2 ramps | 5 | 27 to 31 | 2 |
 
-Figures are from the CI run of 2026-12-22 described under Results. The whole `.ci/run` took 3014 s (50 minutes) and 334 CPU minutes of user time on 8 cores, with `signoff run -j 5` for the crossing pair and `signoff run -j 7` for the macro. The CI run before it, on the same day with the access testbenches (60 CPU minutes) and without the cold read testbench, took 6256 s and about 630 CPU minutes, and its function runs took 1603 s to 1914 s against 841 s to 984 s here with almost the same netlist. Most of that difference is therefore the machine's speed during the run, which has varied by a factor of two between CI runs, so the time of the next run cannot be taken from this one. The checker testbench takes nearly half of the CPU: it holds the 32 operations that its row names (the checkerboard and its inverse written and read on rows 0 and 15) and two cycles around them.
+Figures are from the CI run of 2026-12-22 described under Results. The whole `.ci/run` took 2723 s (45 minutes) and 302 CPU minutes of user time on 8 cores, with `signoff run -j 5` for the crossing pair and `signoff run -j 7` for the macro. A CI run of the same netlists an hour before, one commit earlier, gave the same figures in 3014 s. The CI run before the x-node holds, with the access testbenches (60 CPU minutes) and without the cold read testbench, took 6256 s and about 630 CPU minutes, and its function runs took 1603 s to 1914 s against 802 s to 930 s here with almost the same netlist. Most of that difference is therefore the machine's speed during the run, which has varied by a factor of two between CI runs, so the time of the next run cannot be taken from this one. The checker testbench takes nearly half of the CPU: it holds the 32 operations that its row names (the checkerboard and its inverse written and read on rows 0 and 15) and two cycles around them.
 
 ## Open items
 
