@@ -4,6 +4,7 @@ import argparse
 import sys
 
 UP_CROSSINGS = ["act", "row0", "row1", "row2", "row3", "col0", "col1", "din0", "din1", "din2", "din3", "wr"]
+CONTROL_CROSSINGS = ["act", "row0", "row1", "row2", "row3", "col0", "col1", "wr"]
 BITS = 4
 COLUMNS = 4
 ROWS = 16
@@ -24,16 +25,17 @@ def pair(first, first_value, second, second_value):
     return f"{hold(first, first_value)} $ {second} follows at {second_value}"
 
 
-def deck_text():
+def deck_text(control=False):
     """Return the include file, every latch holding 0 and every crossing input low.
 
     The replica's discharging cells are tied low and its done latch is cleared
     while en_d is low. Its twelve load cells are free latches, so they hold 0 on
-    the rbl side like the array cells.
+    the rbl side like the array cells. The control-path testbench has no data
+    crossings, down crossings or bit slices, so its file holds none of them.
     """
     lines = [
-        "* Defined starting state of the macro testbenches",
-        f"* Written by python3 -m stacksram.initial_state; do not edit by hand.",
+        f"* Defined starting state of the {'control-path testbench' if control else 'macro testbenches'}",
+        f"* Written by python3 -m stacksram.initial_state{' --control' if control else ''}; do not edit by hand.",
         "",
         "* The operating point alone can settle on a false solution (at sf it once put",
         "* vmid near 3.1 V) or leave a latch balanced, so every latch starts in the",
@@ -72,13 +74,30 @@ def deck_text():
         "",
         "* Up crossings, every input low",
     ]
-    for name in UP_CROSSINGS:
+    for name in CONTROL_CROSSINGS if control else UP_CROSSINGS:
         cell = f"xmacro.xup_{name}"
         lines.append(pair(f"{cell}.input_b", "{vdd}", f"{cell}.sense", "0"))
         lines.append(pair(f"{cell}.drive_neg", "{vdd}", f"{cell}.drive_pos", "0"))
         lines.append(pair(f"{cell}.latch_neg", "{start_top}", f"{cell}.latch_pos", "{start_mid}"))
         lines.append(pair(f"{cell}.shift_neg", "{start_top}", f"{cell}.mux_neg", "{start_top}"))
-    lines += ["", "* Down crossings, every sense amplifier holding 0"]
+    if not control:
+        lines += down_crossings_and_sense_amplifiers()
+    lines += ["", "* Replica load cells holding 0 on the rbl side, as the array cells do"]
+    for row in range(REPLICA_LOADS_FROM, ROWS):
+        cell = f"xmacro.xarray.xreplica.xoff{row}"
+        lines.append(pair(f"{cell}.q", "{start_mid}", f"{cell}.qb", "{start_top}"))
+    if not control:
+        lines += array_cells()
+    count = 0
+    for index, line in enumerate(lines):
+        if line.startswith("Bhold#"):
+            count += 1
+            lines[index] = line.replace("Bhold#", f"Bhold{count}", 1)
+    return "\n".join(lines) + "\n"
+
+
+def down_crossings_and_sense_amplifiers():
+    lines = ["", "* Down crossings, every sense amplifier holding 0"]
     for bit in range(BITS):
         cell = f"xmacro.xdn{bit}"
         lines.append(pair(f"{cell}.input_b", "{start_top}", f"{cell}.sense", "{start_mid}"))
@@ -88,29 +107,28 @@ def deck_text():
     lines += ["", "* Sense-amplifier hold latches at 0"]
     for bit in range(BITS):
         lines.append(pair(f"xmacro.dout_t{bit}", "{start_mid}", f"xmacro.xarray.xbit{bit}.xsense.dout_b", "{start_top}"))
-    lines += ["", "* Replica load cells holding 0 on the rbl side, as the array cells do"]
-    for row in range(REPLICA_LOADS_FROM, ROWS):
-        cell = f"xmacro.xarray.xreplica.xoff{row}"
-        lines.append(pair(f"{cell}.q", "{start_mid}", f"{cell}.qb", "{start_top}"))
-    lines += ["", "* Array cells holding 0"]
+    return lines
+
+
+def array_cells():
+    lines = ["", "* Array cells holding 0"]
     for bit in range(BITS):
         for column in range(COLUMNS):
             for row in range(ROWS):
                 cell = f"xmacro.xarray.xbit{bit}.xcell{column}_{row}"
                 lines.append(pair(f"{cell}.q", "{start_mid}", f"{cell}.qb", "{start_top}"))
-    count = 0
-    for index, line in enumerate(lines):
-        if line.startswith("Bhold#"):
-            count += 1
-            lines[index] = line.replace("Bhold#", f"Bhold{count}", 1)
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default="benches/initial_state.spice")
+    parser.add_argument("output", nargs="?", help="file to write (benches/initial_state.spice, or "
+                        "benches/initial_state_control.spice with --control)")
+    parser.add_argument("--control", action="store_true", help="the control-path testbench's file")
     args = parser.parse_args(argv)
-    text = deck_text()
+    if args.output is None:
+        args.output = "benches/initial_state_control.spice" if args.control else "benches/initial_state.spice"
+    text = deck_text(control=args.control)
     with open(args.output, "w") as handle:
         handle.write(text)
     held = sum(line.startswith("Bhold") for line in text.splitlines())

@@ -75,8 +75,11 @@ def logical_lines(text):
     return [re.sub(r"\s*=\s*", "=", line).lower() for line in joined]
 
 
-def read_text(path, pdk_root=None):
-    """Read a deck and the project files that it includes, skipping kit model files."""
+def read_text(path, pdk_root=None, root=None):
+    """Read a deck and the project files that it includes, skipping kit model files.
+
+    With root given, $ROOT in an include stands for it, as in the sign-off's run decks.
+    """
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/nonexistent-kit-root")
     folder = os.path.dirname(os.path.abspath(path))
     with open(path) as handle:
@@ -86,13 +89,15 @@ def read_text(path, pdk_root=None):
         match = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?", line, re.IGNORECASE)
         if match:
             target = match.group(1)
+            if root is not None:
+                target = target.replace("$ROOT", root)
             if not os.path.isabs(target):
                 target = os.path.join(folder, target)
             if os.path.abspath(target).startswith(os.path.abspath(pdk_root)):
                 continue
             if not os.path.exists(target):
                 raise NetlistError(f"included file {target} is missing")
-            pieces.append(read_text(target, pdk_root))
+            pieces.append(read_text(target, pdk_root, root))
         else:
             pieces.append(line)
     return "\n".join(pieces)
@@ -125,11 +130,12 @@ def parse(text):
     return top, subckts
 
 
-def walk(text, on_instance=None):
+def walk(text, on_instance=None, opaque=()):
     """Return every MOS of the netlist with full hierarchical node names.
 
     on_instance(path, model, ports) is called for every subcircuit instance,
-    with its ports mapped to hierarchical node names.
+    with its ports mapped to hierarchical node names. Instances of models that
+    begin with a prefix in opaque are passed over without their definitions.
     """
     top, subckts = parse(text)
     devices = []
@@ -157,6 +163,8 @@ def walk(text, on_instance=None):
                     if len(nodes) != 4:
                         raise NetlistError(f"MOS {path} has {len(nodes)} nodes, not 4")
                     devices.append(Mos(path, model, *nodes))
+                elif model.startswith(tuple(opaque)) and model not in subckts:
+                    continue
                 elif model.startswith("sky130_fd_pr__") and not OTHER_DEVICES.match(model):
                     raise NetlistError(f"{path} uses the kit device {model}, which the scan does not know")
                 elif model in subckts:
@@ -182,9 +190,9 @@ def walk(text, on_instance=None):
     return devices
 
 
-def flatten(text):
+def flatten(text, opaque=()):
     """Return every MOS of the netlist with full hierarchical node names."""
-    return walk(text)
+    return walk(text, opaque=opaque)
 
 
 def instances(text, models):

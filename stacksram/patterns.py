@@ -5,6 +5,8 @@ An operation file holds one operation a line:
     write ROW COL DATA     a write cycle, DATA as four bits din3..din0 (0101) or a hex digit (0x5)
     read ROW COL DATA      a read cycle, DATA is the word expected on dout3..dout0
     nop                    a clock cycle with ce low
+    setup NS               the pins of the operations below change NS before their
+                           clock edge, between 0 and one period (8 until set)
     stop low|high NS       the clock stopped for NS nanoseconds more, low after the
                            cycle before, or high by stretching that cycle's high phase
 
@@ -78,6 +80,14 @@ def parse(text):
             operations.append(Operation(kind, row, col, parse_word(fields[3], number), line=number))
         elif kind == "nop" and len(fields) == 1:
             operations.append(Operation("nop", line=number))
+        elif kind == "setup" and len(fields) == 2:
+            try:
+                setup = float(fields[1])
+            except ValueError:
+                raise PatternError(f"line {number}: setup takes a time in ns")
+            if not 0 < setup < PERIOD_NS:
+                raise PatternError(f"line {number}: setup must lie between 0 and {PERIOD_NS:g} ns")
+            operations.append(Operation("setup", duration_ns=setup, line=number))
         elif kind == "stop" and len(fields) == 3 and fields[1] in ("low", "high"):
             try:
                 duration = float(fields[2])
@@ -100,8 +110,12 @@ def schedule(operations):
     edge = FIRST_EDGE_NS
     last_fall = None
     pending_read = None
+    setup = SETUP_NS
 
     for operation in operations:
+        if operation.kind == "setup":
+            setup = operation.duration_ns
+            continue
         if operation.kind == "stop":
             if operation.level == "high":
                 # Stretch the high phase of the cycle before
@@ -125,7 +139,7 @@ def schedule(operations):
             update[f"din{bit}"] = (operation.data >> bit) & 1 if operation.kind == "write" else 0
         for bit in range(2):
             update[f"col{bit}"] = (operation.col >> bit) & 1
-        changes.append((edge - SETUP_NS, update))
+        changes.append((edge - setup, update))
         changes.append((edge, {"clk": 1}))
         changes.append((edge + PERIOD_NS / 2, {"clk": 0}))
         last_fall = len(changes) - 1

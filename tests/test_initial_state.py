@@ -51,3 +51,18 @@ def test_one_node_of_each_pair_is_held():
     assert all(node == sensed for _, node, sensed in holds)
     assert len({name for name, _, _ in holds}) == len(holds)
     assert len({node for _, node, _ in holds}) == len(holds)
+
+
+def test_committed_control_file_matches_its_generator():
+    assert (ROOT / "benches/initial_state_control.spice").read_text() == initial_state.deck_text(control=True)
+
+
+def test_control_file_holds_only_the_control_path():
+    # The control-path testbench has no data or down crossings and no bit slices
+    text = initial_state.deck_text(control=True)
+    held = re.findall(r"^Bhold\d+ (\S+) 0 ", text, re.M)
+    assert len(held) == 50
+    assert not [node for node in held if re.match(r"xmacro\.(xup_din|xdn|dout_t|xarray\.xbit)", node)]
+    for name in ["act", "row0", "row3", "col1", "wr"]:
+        assert f"xmacro.xup_{name}.latch_neg" in held
+    assert sum(node.startswith("xmacro.xarray.xreplica.") for node in held) == 12

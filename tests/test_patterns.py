@@ -40,8 +40,19 @@ def test_vector_file_orders_pins_msb_first():
     assert line.split()[1:] == ["0s", "1s", "1s", "0s", "0s", "0s", "0s", "1s", "0s", "0s", "0s", "1s", "1s"]
 
 
+def test_setup_moves_the_pins_of_later_cycles():
+    changes, reads, end = schedule(parse("read 0 0 0000\nsetup 19\nnop\nread 1 0 0000\n"))
+    pins = [time for time, update in changes if "ce" in update]
+    # 8 ns ahead of the first edge, then 1 ns after the edge before
+    assert pins == [0.0, 12.0, 21.0, 41.0]
+    assert [read.edge_ns for read in reads] == [20.0, 60.0] and end == 80.0
+    ce = [update["ce"] for time, update in changes if "ce" in update]
+    assert ce == [0, 1, 0, 1]
+
+
 @pytest.mark.parametrize("text", ["write 16 0 0000", "read 0 4 0000", "write 0 0 012", "read 0 0 0x10",
-                                  "stop middle 10", "stop low -5", "jump 3", ""])
+                                  "stop middle 10", "stop low -5", "jump 3", "",
+                                  "setup 0", "setup 20", "setup -1", "setup soon", "setup"])
 def test_garbled_operations_fail(text):
     with pytest.raises(PatternError):
         parse(text)

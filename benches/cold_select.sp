@@ -1,0 +1,34 @@
+StackSRAM control-path terminal-voltage testbench, cold, fine step
+
+.include $ROOT/benches/control.spice
+
+* Run without device bypass
+* With bypass, gmin stepping at -40 C and 1.80 V can end in a false operating point.
+.option klu
+
+* Start every latch in the stacked state
+.param start_flat=0
+.include $ROOT/benches/initial_state_control.spice
+
+* Supplies, stacked
+* The regulator model's ripple is turned half a period, so that its trough,
+* where vtop - vmid is widest, falls on the accesses at 40 ns to 60 ns.
+Vvdd vdd 0 {vdd}
+Vvss vss 0 0
+Vtop vtop 0 {vtop}
+Vreg vreg 0 sin({vdd} 10m 5meg 0 0 180)
+Rreg vreg vmid 100
+
+* Nodes of the decoder and the act gate only, for a raw file of a few hundred MB
+.include $ROOT/benches/cold_select_saves.spice
+
+* Pattern
+apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_d din1_d din0_d] pattern
+.model pattern d_source(input_file="$ROOT/build/vectors/cold_select.vec")
+
+.control
+* Cap the step at 2.5 ps, where halving it moves no peak by 1 mV
+tran 1n 100n 0 2.5p
+write cold_select.raw
+.endc
+.end
