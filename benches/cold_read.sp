@@ -24,7 +24,9 @@ apattern [clk_d ce_d we_d row3_d row2_d row1_d row0_d col1_d col0_d din3_d din2_
 .model pattern d_source(input_file="$ROOT/build/vectors/cold_read.vec")
 
 .control
-* Cap the step at 100 ps so that no short peak is stepped over
+* Cap the step at 100 ps
+* Peaks of a few tens of picoseconds still read several millivolts low at this
+* step. The control path's are taken at 2.5 ps by the cold select testbench.
 tran 1n 100n 0 100p
 write cold_read.raw
 .endc

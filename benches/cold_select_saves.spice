@@ -50,9 +50,6 @@
 .save v(xmacro.xarray.xdecode.c1)
 .save v(xmacro.xarray.xdecode.c1_b)
 .save v(xmacro.xarray.xdecode.d1)
-.save v(xmacro.xarray.xdecode.d10)
-.save v(xmacro.xarray.xdecode.d11)
-.save v(xmacro.xarray.xdecode.d12)
 .save v(xmacro.xarray.xdecode.d2)
 .save v(xmacro.xarray.xdecode.d3)
 .save v(xmacro.xarray.xdecode.d4)
@@ -60,7 +57,6 @@
 .save v(xmacro.xarray.xdecode.d6)
 .save v(xmacro.xarray.xdecode.d7)
 .save v(xmacro.xarray.xdecode.d8)
-.save v(xmacro.xarray.xdecode.d9)
 .save v(xmacro.xarray.xdecode.done_b)
 .save v(xmacro.xarray.xdecode.en_b)
 .save v(xmacro.xarray.xdecode.pa0)

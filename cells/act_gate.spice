@@ -49,10 +49,15 @@ XC y vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side} $ about 8 fF
 .subckt act_gate clk ce act vdd vss
 
 * Enable latch, open while the clock is low
+* A deselect opens the latch on the falling clock edge, and Xopen then drives
+* hold from 0 V to vdd in about 0.1 ns. That edge kicked the lightly loaded en
+* 0.18 V above vdd before Xen's NMOS took it, so en carries a gate load that is
+* inverted while en is high.
 Xclk_b clk clk_b vdd vss ag_inv
 Xce_b ce ce_b vdd vss ag_inv
 Xopen ce_b hold clk_b clk vdd vss ag_pass
 Xen hold en vdd vss ag_inv
+XCen vss en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3.5 fF while en is high
 Xen_b en en_b vdd vss ag_inv
 Xclose en_b hold clk clk_b vdd vss ag_pass
 Cw_clk_b clk_b vss 0.5f

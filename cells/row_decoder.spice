@@ -38,11 +38,15 @@ Cw_mid2 mid2 vmid 0.2f
 * Delay inverter
 * Plain inverters at L 0.35 um track the crossings and the access path across
 * corners. Rail-side long devices at L 0.8 um spread 2.4 to 1 from ff to ss,
-* which cost enable margin at ff and access time at ss. At this length the
-* coupling of an input edge past the output rail stays under 0.18 V.
+* which cost enable margin at ff and access time at ss. An input edge couples onto
+* the output through the channel before the turning-on device takes it, so each
+* output carries its own gate load on both rails, which keeps that kick near
+* 0.12 V when cold. With the next stage alone as load it reached 0.2 V.
 .subckt rd_dly a y vmid vtop
 XMP y a vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN y a vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCN vmid y vmid vmid sky130_fd_pr__nfet_01v8 w=0.42 l=0.32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverted while y is high
+XCP vtop y vtop vtop sky130_fd_pr__pfet_01v8 w=0.42 l=0.32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverted while y is low; L sets the delay at ff
 .ends
 
 .subckt row_decoder act row0 row1 row2 row3 col0 col1 done
@@ -67,11 +71,7 @@ Xdl5 d4 d5 vmid vtop rd_dly
 Xdl6 d5 d6 vmid vtop rd_dly
 Xdl7 d6 d7 vmid vtop rd_dly
 Xdl8 d7 d8 vmid vtop rd_dly
-Xdl9 d8 d9 vmid vtop rd_dly
-Xdl10 d9 d10 vmid vtop rd_dly
-Xdl11 d10 d11 vmid vtop rd_dly
-Xdl12 d11 d12 vmid vtop rd_dly
-Xen_b act act_b d12 en_b vmid vtop rd_nand2
+Xen_b act act_b d8 en_b vmid vtop rd_nand2
 Xen en_b en_d vmid vtop rd_inv wn=0.84 wp=1.68
 Cw_d1 d1 vmid 0.5f
 Cw_d2 d2 vmid 0.5f
@@ -81,10 +81,6 @@ Cw_d5 d5 vmid 0.5f
 Cw_d6 d6 vmid 0.5f
 Cw_d7 d7 vmid 0.5f
 Cw_d8 d8 vmid 0.5f
-Cw_d9 d9 vmid 0.5f
-Cw_d10 d10 vmid 0.5f
-Cw_d11 d11 vmid 0.5f
-Cw_d12 d12 vmid 0.5f
 Cw_en_b en_b vmid 0.5f
 * The array level holds the run of en_d to the replica.
 Cw_en_d en_d vmid 1f

@@ -501,3 +501,9 @@ Later findings
      - minor
      - Holds on x1 and x2 after the decision, opened by sae.
      - row cold_read_array_terminal_v
+   * - S2
+     - 1.80 V, -40 C: input edges kick lightly loaded outputs of the enable
+       delay and the act gate 0.18 V past their rail (1.981 V).
+     - minor
+     - Own gate loads on those outputs; eight delay stages for twelve.
+     - cold_select rows

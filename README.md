@@ -59,10 +59,19 @@ The macro is also read at 1.80 V and -40 C, where no sign-off corner lies, by th
 
 | own row | limit | tt | ss | ff | status | run |
 |---|---|---|---|---|---|---|
-| cold_read_array_terminal_v, array and periphery without the crossing cells (V) | at most 1.98 | 1.950 | 1.965 | 1.953 | met | CI run |
-| cold_read_terminal_v, whole macro (V) | at most 1.98 | 2.007 | 1.998 | 2.019 | missed, pending | CI run |
+| cold_read_array_terminal_v, array and periphery without the crossing cells (V) | at most 1.98 | 1.928 | 1.919 | 1.937 | met | development runs of 2026-12-23 |
+| cold_read_terminal_v, whole macro (V) | at most 1.98 | 2.006 | 1.998 | 2.019 | missed, pending | development runs of 2026-12-23 |
 
-The whole macro misses there on the down crossing's shield PMOS XSP, drain-source, which is the crossing cell's miss at 1.80 V and -40 C (Open items). The sense amplifiers hold their x nodes at vmid once they have decided, so that no latch NMOS sees more than the limit in these reads (doc/notes/sense-amp-cold-read.md).
+The whole macro misses there on the down crossing's shield PMOS XSP, drain-source, which is the crossing cell's miss at 1.80 V and -40 C (Open items). The sense amplifiers hold their x nodes at vmid once they have decided, so that no latch NMOS sees more than the limit in these reads (doc/notes/sense-amp-cold-read.md). The cold read testbench caps its step at 100 ps, which reads peaks of a few tens of picoseconds several millivolts low.
+
+The control path is run at 1.80 V and -40 C with a 2.5 ps step and gear integration by the cold select testbench: the controller, the mode detector, the up crossings of act, the address and wr, the row decoder and the replica, with the bit slices as gate loads, over a write, a read, a deselect and a read, with the pins changing 1 ns after each rising clock edge.
+
+| own row | limit | tt | ss | ff | status | run |
+|---|---|---|---|---|---|---|
+| cold_select_decoder_terminal_v, row decoder (V) | at most 1.98 | 1.920 | 1.920 | 1.916 | met | development runs of 2026-12-23 |
+| cold_select_act_gate_terminal_v, act gate (V) | at most 1.98 | 1.928 | 1.936 | 1.916 | met | development runs of 2026-12-23 |
+
+Every stage of the decoder's enable delay and the act gate's latch output carry a gate load of their own, so that a fast input edge does not kick them past their rail (Gate outputs kicked past their rail when cold).
 
 Before the crossing cells were drawn, their schematics with estimated wire loads gave 5.65 ns of read access at ss and 119.8 uA of top-rail current at tt (development runs of 2026-12-21). The drawn cells carry several times the wiring that was estimated on their key nets, and were resized for it (doc/notes/crossing-layout.md). The top-rail current is still open with the drawn cells. The read-back after a mode change is met since every crossing takes ordered selects for its sending and receiving side.
 
@@ -143,4 +152,4 @@ Figures are from the CI run of 2026-12-22 described under Results. The whole `.c
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason. `make corners` runs the crossing, offset, checkerboard and start-up testbenches outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors); its last run, with the cells redrawn for ordered selects, missed read_access at ss with low resistors and capacitors (8.16 ns) and crossing_terminal_v at ss, 1.80 V, -40 C (1.988 V), and both stand in signoff/pending (Corner crossings, Results with the ordered selects). crossing_terminal_v misses at 1.80 V and -40 C with typical and fast devices too, on the same down crossing's shield PMOS XSP (1.996 V with tt devices and 1.991 V with ff devices in the crossing testbench, development runs of 2026-12-22), so no device corner is safe when cold at the highest supply. Design failures and their fixes are kept as notes under doc/notes, and the design reviews are in doc/design_review.rst.
+Everything that is not met or not built yet is listed in signoff/pending with its reason. `make corners` runs the crossing, offset, checkerboard and start-up testbenches outside CI at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors); its last run, with the cells redrawn for ordered selects, missed read_access at ss with low resistors and capacitors (8.16 ns) and crossing_terminal_v at ss, 1.80 V, -40 C (1.988 V), and both stand in signoff/pending (Corner crossings, Results with the ordered selects). The checkerboard testbench at that corner alone gave 8.213 ns of read access with the sense amplifiers' x-node holds and 8.184 ns with the eight-stage enable delay (development runs of 2026-12-23). crossing_terminal_v misses at 1.80 V and -40 C with typical and fast devices too, on the same down crossing's shield PMOS XSP (1.996 V with tt devices and 1.991 V with ff devices in the crossing testbench, development runs of 2026-12-22), so no device corner is safe when cold at the highest supply. Design failures and their fixes are kept as notes under doc/notes, and the design reviews are in doc/design_review.rst.

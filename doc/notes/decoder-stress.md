@@ -23,7 +23,9 @@ The six long-channel inverters (0.42 um, L 0.5 um) of the first enable delay cou
 
 Four stages that put L 0.8 um devices on the rail side of minimum-length switches, with a keeper on each inner node, removed that excess. They spread too widely across corners, though. The series switch and the long device together slow down at ss 2.4 times as much as at ff, while the crossings and the rest of the access path slow down about 1.8 times. The whole-macro access testbench then gave an enable margin of 0.49 ns at ff, against 0.57 ns before, and a read access of 6.61 ns at ss, against 6.22 ns.
 
-The enable delay is now twelve plain inverters at L 0.35 um (0.42 um wide). At that length the chain spreads like the crossings, and the coupling of an input edge past the output rail stays under about 0.18 V. The act gate of the controller also raises act 0.17 ns sooner at ff than the kit cells did, so the chain had to grow at ff by that much as well as by the 0.08 ns of margin that was lost.
+Twelve plain inverters at L 0.35 um (0.42 um wide) then spread like the crossings. The act gate of the controller also raises act 0.17 ns sooner at ff than the kit cells did, so the chain had to grow at ff by that much as well as by the 0.08 ns of margin that was lost. Each output of that chain was loaded only by the next stage, and at 1.80 V and -40 C its input edges kicked it up to 0.2 V past its rail (Gate outputs kicked past their rail when cold).
+
+The enable delay is now eight inverters at L 0.35 um, each with its own gate load on its output, an NMOS of 0.42/0.32 um on vmid and a PMOS of the same size on vtop. The load keeps the kick near 0.12 V when cold, and its length sets the delay at ff.
 
 | enable delay | act to en_d, ff (ns) | act to en_d, ss (ns) | ss over ff | gate area (um2) | worst delay device (V) |
 |---|---|---|---|---|---|
@@ -32,9 +34,10 @@ The enable delay is now twelve plain inverters at L 0.35 um (0.42 um wide). At t
 | six rail-side stages, L 0.35 um, 0.84 um switches | 0.904 | 1.961 | 2.17 | | not run |
 | eight inverters, L 0.35 um, each loaded by a 1 um MIM capacitor | 1.240 | 2.909 | 2.35 | 2.4 | 1.904 at ff |
 | ten inverters, L 0.35 um | | | | 2.9 | 1.975 at tt |
-| twelve inverters, L 0.35 um (final) | 1.220 | 2.223 | 1.82 | 3.5 | 1.957 at ff |
+| twelve inverters, L 0.35 um | 1.220 | 2.223 | 1.82 | 3.5 | 1.957 at ff |
+| eight inverters, L 0.35 um, each output loaded by 0.42/0.32 um on both rails (final) | 1.219 | 2.189 | 1.80 | 4.5 | 1.920 at tt, 1.80 V, -40 C, control-path testbench |
 
-Delays are from the decoder alone (act driven through a copy of the crossing's output stage, six cycles) and the worst device from the same testbench over its 23-cycle pattern (development runs on 2026-12-21). The MIM-loaded chain had the least overshoot but spread worst, because the capacitor is at its high corner at ss and its low corner at ff. The final chain leaves only about 20 mV of the 1.98 V rule at tt, so it is the first place to look if the decoder's peak rises.
+Delays are from the decoder alone (act driven through a copy of the crossing's output stage, six cycles) and the worst device from the same testbench over its 23-cycle pattern (development runs on 2026-12-21). The final row's delays come from the decoder alone at the ss and ff sign-off corners (development runs on 2026-12-23), and its worst device from the control-path testbench. The MIM-loaded chain had the least overshoot but spread worst, because the capacitor is at its high corner at ss and its low corner at ff.
 
 ## Wire loads
 
@@ -50,6 +53,8 @@ The predecode, wordline-NAND, enable and stack nodes now carry estimated wire lo
 | whole-macro stress testbench, tt, rail-side enable delay (L 0.8 um), from 20 ns on | 1.946 |
 | decoder alone, ff, twelve-inverter enable delay | 1.957 |
 | whole-macro stress testbench, tt, twelve-inverter enable delay, from 20 ns on | 1.968 |
+| control-path testbench, 1.80 V, -40 C, 2.5 ps steps, twelve-inverter enable delay, tt, ss, ff | 1.9788, 1.9790, 1.9782 |
+| the same, eight-inverter enable delay with output loads, tt, ss, ff | 1.920, 1.920, 1.916 |
 
 The twelve-inverter enable delay was not run alone at tt, fs or ss, and the whole-macro stress testbench has not been run at ff, fs or ss with it.
 

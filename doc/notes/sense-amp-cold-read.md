@@ -34,8 +34,8 @@ Each hold now has a switch gated by sae in series, between the x node and the ho
 | bitline_differential, checkerboard at tt and ss (mV) | 254.3, 256.5 | 260.7, 262.7 |
 | top_rail_current at tt (uA) | 148.2 | 148.7 |
 
-The worst pair of the array is now a predecoder PMOS. The whole macro still misses at this temperature and supply on the down crossing's shield PMOS XSP (cold_read_terminal_v, 2.007 V at tt, 1.998 V at ss and 2.019 V at ff), which is the crossing cell's own miss and is not changed here.
+The worst pair of the array was then a PMOS of the decoder's enable delay, whose kick past the rail has since been reduced (Gate outputs kicked past their rail when cold). The whole macro still misses at this temperature and supply on the down crossing's shield PMOS XSP (cold_read_terminal_v, 2.007 V at tt, 1.998 V at ss and 2.019 V at ff), which is the crossing cell's own miss and is not changed here.
 
 ## The testbench
 
-The cold read testbench runs without device bypass. With bypass, gmin stepping at tt, 1.80 V, -40 C ended in a false operating point with the bottom-domain pins near mid-supply and vmid at 2.18 V, and the rail check after the run failed. It also caps the time step at 100 ps, so that short peaks are not stepped over.
+The cold read testbench runs without device bypass. With bypass, gmin stepping at tt, 1.80 V, -40 C ended in a false operating point with the bottom-domain pins near mid-supply and vmid at 2.18 V, and the rail check after the run failed. It also caps the time step at 100 ps. Peaks of a few tens of picoseconds still read several millivolts low at that step (Gate outputs kicked past their rail when cold).
