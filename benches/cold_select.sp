@@ -21,7 +21,7 @@ Vtop vtop 0 {vtop}
 Vreg vreg 0 sin({vdd} 10m 5meg 0 0 180)
 Rreg vreg vmid 100
 
-* Nodes of the decoder and the act gate only, for a raw file of a few hundred MB
+* Nodes of the decoder and the act gate only, for a raw file of about 50 MB
 .include $ROOT/benches/cold_select_saves.spice
 
 * Pattern

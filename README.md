@@ -34,7 +34,7 @@ The mode detector senses vmid in each domain and needs no pin. Each crossing has
 
 ## Results
 
-The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-22, at the commit that adds the last tests of the access measurement, after the sense amplifiers gained their x-node holds, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. signoff/crossing.toml ended in SIGNOFF PASS and signoff/stacksram.toml in SIGNOFF OPEN: every row that failed is listed in signoff/pending.
+The crossing cells ls_up and ls_dn are simulated from their extracted layouts (capacitance only), and every other block from its schematic, with junction areas and estimated wire loads. "CI run" is the clean-clone run of `.ci/run` (`make check`, which runs `signoff run` on signoff/crossing.toml and signoff/stacksram.toml) on this machine on 2026-12-23, at the commit that gives the enable delay and the act gate their gate loads, whose report is build/signoff/stacksram/report.json and whose table is build/signoff/stacksram/spec/table.md. signoff/crossing.toml ended in SIGNOFF PASS and signoff/stacksram.toml in SIGNOFF OPEN: every row that failed is listed in signoff/pending.
 
 Read access is given for each dout driving one sky130_fd_sc_hd__inv_2 input through 10 fF of wire, the load of every macro testbench. A heavier load adds to it.
 
@@ -42,13 +42,13 @@ Read access is given for each dout driving one sky130_fd_sc_hd__inv_2 input thro
 |---|---|---|---|---|---|---|---|---|
 | function_typical, bit errors of 16 words written then read | 0 | 0 | | | | | met | CI run |
 | function, the same at every corner | 0 | 0 | 0 | 0 | 0 | 0 | met | CI run |
-| read_access, clock to dout, every read of the checkerboard, stacked (ns) | at most 8 | 4.77 | 7.90 | 4.11 | 7.25 | 4.79 | met | CI run |
-| bitline_differential at sense enable, every read of the checkerboard (mV) | at least 120 | 261 | 263 | 238 | 285 | 220 | met | CI run |
-| flat_access, clock to dout, every read of the checkerboard, flat (ns), stretch | at most 4 | 6.83 | 12.86 | 5.56 | 12.23 | 6.68 | missed | CI run |
-| ripple_access, change with 100 mV ripple (%) | at most 15 | | 11.0 | | | | met | CI run |
+| read_access, clock to dout, every read of the checkerboard, stacked (ns) | at most 8 | 4.76 | 7.88 | 4.11 | 7.25 | 4.78 | met | CI run |
+| bitline_differential at sense enable, every read of the checkerboard (mV) | at least 120 | 261 | 264 | 238 | 285 | 220 | met | CI run |
+| flat_access, clock to dout, every read of the checkerboard, flat (ns), stretch | at most 4 | 6.83 | 12.85 | 5.58 | 12.21 | 6.68 | missed | CI run |
+| ripple_access, change with 100 mV ripple (%) | at most 15 | | 11.2 | | | | met | CI run |
 | checkerboard, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | CI run |
 | sense_offset_sigma, 100 samples (mV) | at most 10 | 6.28 | | | | | met | CI run |
-| terminal_voltage, worst terminal pair (V) | at most 1.98 | 1.978 | 1.843 | 1.962 | 1.966 | 1.943 | met | CI run |
+| terminal_voltage, worst terminal pair (V) | at most 1.98 | 1.978 | 1.842 | 1.961 | 1.965 | 1.946 | met | CI run |
 | stress_readback, bit errors after the mode changes | 0 | 0 | 0 | 0 | 0 | 0 | met | CI run |
 | startup, bit errors, stacked and flat | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | CI run |
 | top_rail_current (uA) | at most 120 | 148.7 | | | | | missed, pending | CI run |
@@ -59,8 +59,8 @@ The macro is also read at 1.80 V and -40 C, where no sign-off corner lies, by th
 
 | own row | limit | tt | ss | ff | status | run |
 |---|---|---|---|---|---|---|
-| cold_read_array_terminal_v, array and periphery without the crossing cells (V) | at most 1.98 | 1.928 | 1.919 | 1.937 | met | development runs of 2026-12-23 |
-| cold_read_terminal_v, whole macro (V) | at most 1.98 | 2.006 | 1.998 | 2.019 | missed, pending | development runs of 2026-12-23 |
+| cold_read_array_terminal_v, array and periphery without the crossing cells (V) | at most 1.98 | 1.928 | 1.919 | 1.937 | met | CI run |
+| cold_read_terminal_v, whole macro (V) | at most 1.98 | 2.006 | 1.998 | 2.019 | missed, pending | CI run |
 
 The whole macro misses there on the down crossing's shield PMOS XSP, drain-source, which is the crossing cell's miss at 1.80 V and -40 C (Open items). The sense amplifiers hold their x nodes at vmid once they have decided, so that no latch NMOS sees more than the limit in these reads (doc/notes/sense-amp-cold-read.md). The cold read testbench caps its step at 100 ps, which reads peaks of a few tens of picoseconds several millivolts low.
 
@@ -68,8 +68,8 @@ The control path is run at 1.80 V and -40 C with a 2.5 ps step and gear integrat
 
 | own row | limit | tt | ss | ff | status | run |
 |---|---|---|---|---|---|---|
-| cold_select_decoder_terminal_v, row decoder (V) | at most 1.98 | 1.920 | 1.920 | 1.916 | met | development runs of 2026-12-23 |
-| cold_select_act_gate_terminal_v, act gate (V) | at most 1.98 | 1.928 | 1.936 | 1.916 | met | development runs of 2026-12-23 |
+| cold_select_decoder_terminal_v, row decoder (V) | at most 1.98 | 1.920 | 1.920 | 1.916 | met | CI run |
+| cold_select_act_gate_terminal_v, act gate (V) | at most 1.98 | 1.928 | 1.936 | 1.916 | met | CI run |
 
 Every stage of the decoder's enable delay and the act gate's latch output carry a gate load of their own, so that a fast input edge does not kick them past their rail (Gate outputs kicked past their rail when cold).
 
@@ -129,26 +129,27 @@ make check
 
 ## Run cost
 
-The cost of the whole macro is set by two things. ngspice reads the macro's MOS (3426 with the sense amplifiers' x-node holds) in about 70 s, because each kit MOS carries its own copies of 48 binned model cards (CI run of 2026-12-20), and each run needs about 2.8 GB (2.85 GB for a run of the former access testbench at ss, measured by hand on 2026-12-21), which limits CI to seven parallel runs. Each ngspice run is single-threaded, so its wall time equals its CPU time (1238 s of user time against 1245 s of wall time in a development run of the function testbench at tt, measured with /usr/bin/time). Until the CI run below, the operating point cost another 5 to 15 minutes of every macro run, because ngspice scans the whole matrix for every .ic node at every operating-point iteration; the starting state is now held by conductances that are released in the first 10 ps, and the operating point takes seconds (Transient options of the macro testbenches, The operating point).
+The cost of the whole macro is set by two things. ngspice reads the macro's MOS (3443, counted in the function testbench's deck of the CI run below) in about 70 s, because each kit MOS carries its own copies of 48 binned model cards (CI run of 2026-12-20), and each run needs about 2.8 GB (2.85 GB for a run of the former access testbench at ss, measured by hand on 2026-12-21), which limits CI to seven parallel runs. Each ngspice run is single-threaded, so its wall time equals its CPU time (1238 s of user time against 1245 s of wall time in a development run of the function testbench at tt, measured with /usr/bin/time). Until the CI run below, the operating point cost another 5 to 15 minutes of every macro run, because ngspice scans the whole matrix for every .ic node at every operating-point iteration; the starting state is now held by conductances that are released in the first 10 ps, and the operating point takes seconds (Transient options of the macro testbenches, The operating point).
 
 | testbench | simulated | runs | wall time of one run (s) | all runs (CPU min) |
 |---|---|---|---|---|
-| function | 34 cycles | 5 | 802 to 930 | 71 |
-| checker | 34 cycles | 10 | 783 to 904 | 140 |
-| stress | 11 cycles and 2 ramps of 0.5 us | 5 | 385 to 426 | 34 |
-| cold_read | 5 cycles | 3 | 176 to 184 | 9 |
-| startup | 2 cycles and a ramp | 10 | 83 to 120 | 16 |
-| ripple | 17 cycles | 1 | 509 | 8 |
-| current | 12 cycles | 1 | 378 | 6 |
-| offset | one resolve | 100 | 2 to 4 | 5 |
-| mode_detect | the detector alone, 1250 ns with 2 ramps | 5 | 4 | under 1 |
-| crossing | two pairs, 1225 ns with 2 ramps | 5 | 29 to 32 | 3 |
-| crossing_flat | one pair, 250 ns | 5 | 6 to 7 | under 1 |
-| crossing_edge | one pair, one edge each way | 35 | 1 to 59 | 8 |
-| crossing_mismatch | one pair, 280 ns | 10 | 5 to 6 | under 1 |
-| crossing_pair (signoff/crossing.toml) | two drawn pairs, 1225 ns with 2 ramps | 5 | 27 to 31 | 2 |
+| function | 34 cycles | 5 | 1345 to 1583 | 121 |
+| checker | 34 cycles | 10 | 1263 to 1475 | 228 |
+| stress | 11 cycles and 2 ramps of 0.5 us | 5 | 703 to 782 | 62 |
+| cold_read | 5 cycles | 3 | 299 to 339 | 16 |
+| cold_select | control path, 5 cycles at a 2.5 ps step | 3 | 801 to 869 | 42 |
+| startup | 2 cycles and a ramp | 10 | 143 to 199 | 27 |
+| ripple | 17 cycles | 1 | 857 | 14 |
+| current | 12 cycles | 1 | 627 | 10 |
+| offset | one resolve | 100 | 4 to 6 | 9 |
+| mode_detect | the detector alone, 1250 ns with 2 ramps | 5 | 6 to 9 | under 1 |
+| crossing | two pairs, 1225 ns with 2 ramps | 5 | 64 to 74 | 6 |
+| crossing_flat | one pair, 250 ns | 5 | 14 to 17 | 1 |
+| crossing_edge | one pair, one edge each way | 35 | 3 to 142 | 17 |
+| crossing_mismatch | one pair, 280 ns | 10 | 10 to 14 | 2 |
+| crossing_pair (signoff/crossing.toml) | two drawn pairs, 1225 ns with 2 ramps | 5 | 65 to 78 | 6 |
 
-Figures are from the CI run of 2026-12-22 described under Results. The whole `.ci/run` took 2723 s (45 minutes) and 302 CPU minutes of user time on 8 cores, with `signoff run -j 5` for the crossing pair and `signoff run -j 7` for the macro. A CI run of the same netlists an hour before, one commit earlier, gave the same figures in 3014 s. The CI run before the x-node holds, with the access testbenches (60 CPU minutes) and without the cold read testbench, took 6256 s and about 630 CPU minutes, and its function runs took 1603 s to 1914 s against 802 s to 930 s here with almost the same netlist. Most of that difference is therefore the machine's speed during the run, which has varied by a factor of two between CI runs, so the time of the next run cannot be taken from this one. The checker testbench takes nearly half of the CPU: it holds the 32 operations that its row names (the checkerboard and its inverse written and read on rows 0 and 15) and two cycles around them.
+Figures are from the CI run of 2026-12-23 described under Results, each from the file times of its run folder, post step included. The whole `.ci/run` took 5229 s (87 minutes) and 557 CPU minutes of user time on 8 cores, with `signoff run -j 5` for the crossing pair and `signoff run -j 7` for the macro. The CI run of 2026-12-22 took 2723 s and 302 CPU minutes, with function runs of 802 s to 930 s against 1345 s to 1583 s here for nearly the same netlist, so most of the difference is the machine's speed during the run, which has varied by a factor of two between CI runs. The cold select testbench adds 42 CPU minutes, and its three runs were the last to start, so they set the end of the run. The checker testbench takes about 40 % of the CPU: it holds the 32 operations that its row names (the checkerboard and its inverse written and read on rows 0 and 15) and two cycles around them.
 
 ## Open items
 

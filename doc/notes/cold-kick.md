@@ -89,6 +89,6 @@ The figures after the repair are from development runs of 2026-12-23. Those befo
 | terminal_voltage at tt (V) | 1.978 | 1.978 |
 | top_rail_current at tt (uA) | 148.66 | 148.66 |
 
-The worst decoder device is still the PMOS on the enable delay's d2, and the worst act gate device is still Xen's NMOS, each with more than 40 mV in hand. The worst pair of the cold read testbench's array is now a bit-line equalizer of the precharge. terminal_voltage at tt and cold_read_terminal_v lie in the down crossings, which did not change.
+The CI run of 2026-12-23 gave the same figures for every row of the table that it runs. The worst decoder device is still the PMOS on the enable delay's d2, and the worst act gate device is still Xen's NMOS, each with more than 40 mV in hand. The worst pair of the cold read testbench's array is now a bit-line equalizer of the precharge. terminal_voltage at tt and cold_read_terminal_v lie in the down crossings, which did not change.
 
 The cold read testbench still caps its step at 100 ps, so its rows read peaks of tens of picoseconds low in every block. Only the decoder and the act gate are run at a 2.5 ps step.
